@@ -1,0 +1,172 @@
+* =============================================================================
+* postamp.spice  offset-cancelled limiting post-amplifier
+* =============================================================================
+
+* OFFP and OFFN carry the low-pass filtered output, and FBP and FBN are the
+* gates of the cancelling pair. The top level ties OFFP to FBP and OFFN to FBN.
+* IGM and IOUT take current sourced by the bias cell.
+.subckt postamp VDD VSS INP INN OUTP OUTN IGM IOUT OFFP OFFN FBP FBN
+
+* -----------------------------------------------------------------------------
+* bias
+* -----------------------------------------------------------------------------
+
+* constant-gm tail reference, gm/ID 10 at L 1
+XMD    IGM    IGM    VSS    VSS  sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* output cell tail reference from IREF
+* The output cell alone runs from IREF, so its limited swing is a fixed I x R.
+* Its gain then follows gm/ID and moves by about 2 dB over the corners,
+* which the sizing of the constant-gm core takes up.
+XMO    IOUT   IOUT   VSS    VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* input common mode, a replica of one cell load drop
+XMC    vcm    IGM    VSS    VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRC    VDD    vcm    VSS  rppd w=1e-6 l=36.26e-6
+XCC    vcm    VSS    cap_cmim w=20e-6 l=20e-6
+
+* -----------------------------------------------------------------------------
+* input coupling
+* -----------------------------------------------------------------------------
+
+* 4 pF and 40 kohm, high-pass corner 1 MHz
+XCIP   INP    inp_g  cap_cmim w=52e-6 l=52e-6
+XCIN   INN    inn_g  cap_cmim w=52e-6 l=52e-6
+XRIP   inp_g  vcm    VSS  rppd w=0.5e-6 l=78.76e-6
+XRIN   inn_g  vcm    VSS  rppd w=0.5e-6 l=78.76e-6
+
+* -----------------------------------------------------------------------------
+* input stage with cancelling pair
+* -----------------------------------------------------------------------------
+
+* input pair, gm/ID 18, fT 8 GHz at L 0.13, 1 nV/rtHz a device
+XM1A   s1_n   inp_g  s1_t   VSS  sg13_lv_nmos w=288u l=0.13u ng=36 as=57.12p ad=54.72p ps=318.3u pd=301.7u
+XM1B   s1_p   inn_g  s1_t   VSS  sg13_lv_nmos w=288u l=0.13u ng=36 as=57.12p ad=54.72p ps=318.3u pd=301.7u
+XM1T   s1_t   IGM    VSS    VSS  sg13_lv_nmos w=296u l=1u ng=74 as=57.44p ad=56.24p ps=332.7u pd=324.1u
+
+* cancelling pair, 4% of the input pair's gm
+* The pair is degenerated so that its 0.3 mA can steer about 90 mV at the
+* first-stage output, enough for the kit's length mismatch of L 0.13 devices.
+XM0A   s1_p   FBP    s0_p   VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM0B   s1_n   FBN    s0_n   VSS  sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM0TP  s0_p   IGM    VSS    VSS  sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XM0TN  s0_n   IGM    VSS    VSS  sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XR0    s0_p   s0_n   VSS  rppd w=1e-6 l=6.01e-6
+
+* 300 ohm loads, first-stage gain 3.4
+XR1P   VDD    s1_p   VSS  rppd w=4e-6 l=4.419e-6
+XR1N   VDD    s1_n   VSS  rppd w=4e-6 l=4.419e-6
+
+* -----------------------------------------------------------------------------
+* gain cells
+* -----------------------------------------------------------------------------
+
+* pairs gm/ID 15, fT 12 GHz at L 0.13
+* 1.03 kohm loads, gain 2.5 a cell
+XM2A   s2_n   s1_p   s2_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM2B   s2_p   s1_n   s2_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM2T   s2_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+XR2P   VDD    s2_p   VSS  rppd w=2e-6 l=7.76e-6
+XR2N   VDD    s2_n   VSS  rppd w=2e-6 l=7.76e-6
+
+XM3A   s3_n   s2_p   s3_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM3B   s3_p   s2_n   s3_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM3T   s3_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+XR3P   VDD    s3_p   VSS  rppd w=2e-6 l=7.76e-6
+XR3N   VDD    s3_n   VSS  rppd w=2e-6 l=7.76e-6
+
+XM4A   s4_n   s3_p   s4_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM4B   s4_p   s3_n   s4_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM4T   s4_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+XR4P   VDD    s4_p   VSS  rppd w=2e-6 l=7.76e-6
+XR4N   VDD    s4_n   VSS  rppd w=2e-6 l=7.76e-6
+
+XM5A   s5_n   s4_p   s5_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM5B   s5_p   s4_n   s5_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM5T   s5_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+XR5P   VDD    s5_p   VSS  rppd w=2e-6 l=7.76e-6
+XR5N   VDD    s5_n   VSS  rppd w=2e-6 l=7.76e-6
+
+* output cell, 0.5 mA tail and 1.15 kohm loads, 1.15 Vpp limited swing
+XM6A   OUTN   s5_p   s6_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM6B   OUTP   s5_n   s6_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XM6T   s6_t   IOUT   VSS    VSS  sg13_lv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+XR6P   VDD    OUTP   VSS  rppd w=2e-6 l=8.734e-6
+XR6N   VDD    OUTN   VSS  rppd w=2e-6 l=8.734e-6
+
+* -----------------------------------------------------------------------------
+* neutralisation
+* -----------------------------------------------------------------------------
+
+* Each input is tied to its in-phase output by 1.4 to 1.7 times the pair's
+* gate-drain overlap, which removes the Miller load from the stage before.
+* Larger values ring by more than 5% on a small step.
+XCN1P  inp_g  s1_p   cap_cmim w=11e-6 l=11e-6
+XCN1N  inn_g  s1_n   cap_cmim w=11e-6 l=11e-6
+XCN2P  s1_p   s2_p   cap_cmim w=4e-6 l=4e-6
+XCN2N  s1_n   s2_n   cap_cmim w=4e-6 l=4e-6
+XCN3P  s2_p   s3_p   cap_cmim w=4e-6 l=4e-6
+XCN3N  s2_n   s3_n   cap_cmim w=4e-6 l=4e-6
+XCN4P  s3_p   s4_p   cap_cmim w=4e-6 l=4e-6
+XCN4N  s3_n   s4_n   cap_cmim w=4e-6 l=4e-6
+XCN5P  s4_p   s5_p   cap_cmim w=4e-6 l=4e-6
+XCN5N  s4_n   s5_n   cap_cmim w=4e-6 l=4e-6
+XCN6P  s5_p   OUTP   cap_cmim w=4e-6 l=4e-6
+XCN6N  s5_n   OUTN   cap_cmim w=4e-6 l=4e-6
+
+* -----------------------------------------------------------------------------
+* offset loop amplifier and low-pass
+* -----------------------------------------------------------------------------
+
+* The output is sensed through 62.5 kohm so that the amplifier's gates add no
+* load at signal frequencies.
+XRSP   OUTP   sense_p VSS  rppd w=0.5e-6 l=123.2e-6
+XRSN   OUTN   sense_n VSS  rppd w=0.5e-6 l=123.2e-6
+
+* Gain of about 4.5 ahead of the filter raises the DC loop gain to about 80
+* without adding gm, and so noise, to the cancelling pair.
+XMFA   loop_n sense_p loop_t VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMFB   loop_p sense_n loop_t VSS  sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMFT   loop_t IGM    VSS    VSS  sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRLP   VDD    loop_p VSS  rppd w=0.5e-6 l=59.00e-6
+XRLN   VDD    loop_n VSS  rppd w=0.5e-6 l=59.00e-6
+
+* 375 kohm a side into 20 pF across, 10 kHz
+* Each filter resistor is split so that no segment's parasitic capacitance
+* loads the amplifier output.
+XRFP1  loop_p lpf_p1 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFP2  lpf_p1 lpf_p2 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFP3  lpf_p2 lpf_p3 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFP4  lpf_p3 lpf_p4 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFP5  lpf_p4 lpf_p5 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFP6  lpf_p5 OFFP   VSS  rppd w=0.5e-6 l=123.2e-6
+XRFN1  loop_n lpf_n1 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFN2  lpf_n1 lpf_n2 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFN3  lpf_n2 lpf_n3 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFN4  lpf_n3 lpf_n4 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFN5  lpf_n4 lpf_n5 VSS  rppd w=0.5e-6 l=123.2e-6
+XRFN6  lpf_n5 OFFN   VSS  rppd w=0.5e-6 l=123.2e-6
+XCF    OFFP   OFFN   cap_cmim w=116e-6 l=116e-6
+
+* -----------------------------------------------------------------------------
+* wire loads
+* -----------------------------------------------------------------------------
+
+XCw1   inp_g  VSS    cparasitic c=5f
+XCw2   inn_g  VSS    cparasitic c=5f
+XCw3   s1_p   VSS    cparasitic c=5f
+XCw4   s1_n   VSS    cparasitic c=5f
+XCw5   s2_p   VSS    cparasitic c=3f
+XCw6   s2_n   VSS    cparasitic c=3f
+XCw7   s3_p   VSS    cparasitic c=3f
+XCw8   s3_n   VSS    cparasitic c=3f
+XCw9   s4_p   VSS    cparasitic c=3f
+XCw10  s4_n   VSS    cparasitic c=3f
+XCw11  s5_p   VSS    cparasitic c=3f
+XCw12  s5_n   VSS    cparasitic c=3f
+XCw13  OUTP   VSS    cparasitic c=5f
+XCw14  OUTN   VSS    cparasitic c=5f
+XCw15  IGM    VSS    cparasitic c=20f
+XCw16  IOUT   VSS    cparasitic c=10f
+
+.ends postamp

@@ -1,0 +1,307 @@
+# =============================================================================
+# postamp.py  post-amplifier and bias start-up figures
+# =============================================================================
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measure import loop, settle, waves
+
+# ---------------------------------------------------------------- bench tables
+AC_TABLE     = "postamp_ac.txt"
+OP_TABLE     = "postamp_ac_op.txt"
+TRAN_TABLE   = "postamp_tran.txt"
+LOOP_TABLE   = "postamp_loop.txt"
+START_TABLE  = "bias_start.txt"
+NOISE_TABLE  = "postamp_noise_out.txt"
+NOISE_FIGURE = "noise_mv"
+GM_TAIL      = "@n.xamp.xm2t.nsg13_lv_nmos[ids]"
+OUT_TAIL     = "@n.xamp.xm6t.nsg13_lv_nmos[ids]"
+
+# ---------------------------------------------------------------- bench sweeps
+AC_SWEEP_HZ    = (1e5, 2e10)
+LOOP_SWEEP_HZ  = (1.0, 1e10)
+NOISE_SWEEP_HZ = (1e5, 2e10)
+NOISE_STEP     = 10 ** (1 / 20)   # dec 20 stops at the last point under 2e10
+TRAN_RUN_S     = 60e-9
+START_RUN_S    = 25e-6
+SPAN_SLACK     = 1e-6             # relative, for the ends of a sweep as wrdata prints them
+
+# ---------------------------------------------------------------- figure definitions
+BANDWIDTH_DB    = 3.0
+SWING_WINDOW_S  = (44e-9, 60e-9)   # last eight cycles at 500 MHz
+LOOP_REPORT_HZ  = 10.0
+SUPPLY_SHARE    = 0.9
+TAIL_BAND       = 0.1
+TAIL_MIN_A      = 100e-6
+NOISE_REPORT_HZ = 100e6
+
+
+def check_span(scale, low, high, what, step=1.0):
+    """The sweep must rise and reach both ends of the deck's analysis, the top within one step."""
+    scale = np.asarray(scale, dtype=float)
+    if scale.ndim != 1 or len(scale) < 2 or np.any(np.diff(scale) <= 0):
+        raise ValueError(f"{what} does not rise")
+    if low > 0 and not scale[0] > 0:
+        raise ValueError(f"{what} starts at {scale[0]:.4g}, not above zero")
+    if scale[0] > low and not math.isclose(scale[0], low, rel_tol=SPAN_SLACK):
+        raise ValueError(f"{what} starts at {scale[0]:.4g}, after {low:.4g}")
+    if scale[-1] * step < high and not math.isclose(scale[-1] * step, high, rel_tol=SPAN_SLACK):
+        raise ValueError(f"{what} ends at {scale[-1]:.4g}, before {high:.4g}")
+    return scale
+
+
+def real(table, name):
+    values = waves.column(table, name)
+    if np.iscomplexobj(values):
+        raise ValueError(f"{name} is complex, a real vector was expected")
+    return np.asarray(values, dtype=float)
+
+
+def phasor(table, name):
+    values = waves.column(table, name)
+    if not np.iscomplexobj(values):
+        raise ValueError(f"{name} is real, a complex AC vector was expected")
+    return values
+
+
+def single(table, name):
+    values = real(table, name)
+    if len(values) != 1:
+        raise ValueError(f"{name} holds {len(values)} values, not one")
+    return float(values[0])
+
+
+def level_db(response):
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise ValueError("the response is zero at some frequency")
+    return 20 * np.log10(magnitude)
+
+
+def crossing_hz(frequency, level, target, direction):
+    """Frequencies where level passes target, interpolated in dB against log frequency."""
+    return 10 ** settle.crossings(np.log10(frequency), level, target, direction)
+
+
+# ---------------------------------------------------------------- gain and bandwidth
+
+def ac_figures(table, operating=None):
+    """gain_db at the peak of v(outp) - v(outn), and bw_mhz at its last fall 3 dB below."""
+    frequency = check_span(real(table, "frequency"), *AC_SWEEP_HZ, "the AC sweep")
+    response = phasor(table, "v(outp)") - phasor(table, "v(outn)")
+    level = level_db(response)
+
+    peak = int(np.argmax(level))
+    gain = float(level[peak])
+    target = gain - BANDWIDTH_DB
+    if level[-1] >= target:
+        raise ValueError(f"the gain is still within {BANDWIDTH_DB:g} dB of its peak at {frequency[-1]:.4g} Hz")
+    upper = float(crossing_hz(frequency, level, target, -1)[-1])
+
+    lines = []
+    if operating is not None:
+        lines.append(f"supply current {single(operating, 'i(vsupa)') * 1e3:.6g} mA post-amplifier, "
+                     f"{single(operating, 'i(vsubi)') * 1e3:.6g} mA bias")
+    lower = crossing_hz(frequency, level, target, +1)
+    if len(lower):
+        lines.append(f"low-frequency corner {lower[0] / 1e6:.6g} MHz")
+    else:
+        lines.append("no low-frequency corner inside the sweep")
+    lines.append(f"peak gain at {frequency[peak] / 1e6:.6g} MHz")
+    return {"gain_db": gain, "bw_mhz": upper / 1e6}, lines
+
+
+# ---------------------------------------------------------------- limited swing
+
+def tran_figures(table):
+    """swing_mvpp, peak-to-peak of v(outp) - v(outn) over the last eight cycles."""
+    time = real(table, "time")
+    output = real(table, "v(outp)") - real(table, "v(outn)")
+    source = real(table, "v(inp)") - real(table, "v(inn)")
+    time, output = settle.check_time(time, output)
+    check_span(time, 0.0, TRAN_RUN_S, "the transient")
+
+    start, end = SWING_WINDOW_S
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than two samples between {start * 1e9:.4g} and {end * 1e9:.4g} ns")
+    swing = float(np.max(output[window]) - np.min(output[window]))
+    if not swing > 0:
+        raise ValueError("the output does not move")
+
+    line = (f"input {(np.max(source[window]) - np.min(source[window])) * 1e3:.6g} mVpp, "
+            f"output {np.max(output[window]) * 1e3:.6g} to {np.min(output[window]) * 1e3:.6g} mV "
+            f"from {start * 1e9:.4g} to {end * 1e9:.4g} ns")
+    return {"swing_mvpp": swing * 1e3}, [line]
+
+
+# ---------------------------------------------------------------- offset loop
+
+def loop_figures(table):
+    """pm_deg of the offset loop, loop gain -(v(offp) - v(offn))/(v(fbp) - v(fbn))."""
+    frequency = check_span(real(table, "frequency"), *LOOP_SWEEP_HZ, "the AC sweep")
+    returned = phasor(table, "v(offp)") - phasor(table, "v(offn)")
+    injected = phasor(table, "v(fbp)") - phasor(table, "v(fbn)")
+    if np.any(injected == 0):
+        raise ValueError("the injected signal is zero at some frequency")
+    gain = -returned / injected
+
+    # A loop that is positive at DC has no margin to speak of, and its phase
+    # would give one near 270 degrees.
+    start_deg = math.degrees(np.angle(gain[0]))
+    if abs(start_deg) >= 90:
+        raise ValueError(f"the loop gain has {start_deg:.4g} deg at {frequency[0]:.4g} Hz, "
+                         "so the loop is not negative at DC")
+
+    crossing = loop.margin(frequency, gain)
+    report = np.interp(math.log10(LOOP_REPORT_HZ), np.log10(frequency), loop.magnitude_db(gain))
+    line = (f"loop gain {report:.6g} dB at {LOOP_REPORT_HZ:g} Hz, "
+            f"unity gain at {crossing.unity_hz / 1e6:.6g} MHz")
+    return {"pm_deg": crossing.margin_deg}, [line]
+
+
+# ---------------------------------------------------------------- bias start-up
+
+def band_entry(time, tail, instant):
+    """First time from instant on that tail lies within TAIL_BAND of its last value."""
+    miss = np.abs(tail - tail[-1]) / tail[-1]
+    if settle.value_at(time, miss, instant) <= TAIL_BAND:
+        return instant
+    later = time > instant
+    window_time = np.concatenate([[instant], time[later]])
+    window_miss = np.concatenate([[settle.value_at(time, miss, instant)], miss[later]])
+    entries = settle.crossings(window_time, window_miss, TAIL_BAND, -1)
+    if not len(entries):
+        raise ValueError(f"the tail never comes within {TAIL_BAND:.0%} of its end value")
+    return float(entries[0])
+
+
+def start_figures(table):
+    """start_us, VDD at 90 % to the later of the two tails entering 10 % of its end value."""
+    time = real(table, "time")
+    supply = real(table, "v(vdd)")
+    time, supply = settle.check_time(time, supply)
+    check_span(time, 0.0, START_RUN_S, "the transient")
+    tails = {"constant-gm": settle.check_time(time, real(table, GM_TAIL))[1],
+             "IREF":        settle.check_time(time, real(table, OUT_TAIL))[1]}
+
+    for name, tail in tails.items():
+        if tail[-1] < TAIL_MIN_A:
+            raise ValueError(f"the {name} tail ends at {tail[-1] * 1e6:.4g} uA, under {TAIL_MIN_A * 1e6:.4g} uA")
+    if not supply[-1] > 0:
+        raise ValueError("the supply ends at zero")
+    rises = settle.crossings(time, supply, SUPPLY_SHARE * supply[-1], +1)
+    if not len(rises):
+        raise ValueError(f"VDD never rises through {SUPPLY_SHARE:.0%} of its end value")
+    instant = float(rises[0])
+
+    entries = {}
+    for name, tail in tails.items():
+        try:
+            entries[name] = band_entry(time, tail, instant)
+        except ValueError as error:
+            raise ValueError(f"{name} tail: {error}") from None
+
+    lines = [f"VDD at {SUPPLY_SHARE:.0%} at {instant * 1e6:.6g} us"]
+    for name, tail in tails.items():
+        lines.append(f"{name} tail ends at {tail[-1] * 1e6:.6g} uA, "
+                     f"within {TAIL_BAND:.0%} from {entries[name] * 1e6:.6g} us")
+    halves = settle.crossings(time, tails["constant-gm"], tails["constant-gm"][-1] / 2, +1)
+    if len(halves):
+        lines.append(f"constant-gm tail reaches half its end value at {halves[0] * 1e6:.6g} us")
+    return {"start_us": (max(entries.values()) - instant) * 1e6}, lines
+
+
+# ---------------------------------------------------------------- output noise
+
+def integrate_power(frequency, power):
+    """Integral of a power density, each step taken as a power law in frequency as ngspice does."""
+    ratio = frequency[1:] / frequency[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    rise = slope + 1
+    flat = np.abs(rise) < 1e-9
+    steps = np.where(flat,
+                     power[:-1] * frequency[:-1] * np.log(ratio),
+                     power[:-1] * frequency[:-1] * (ratio ** rise - 1) / np.where(flat, 1.0, rise))
+    return float(np.sum(steps))
+
+
+def noise_figure(table):
+    """RMS of onoise_spectrum over the whole sweep in mV, and an input-referred note where the table has one."""
+    frequency = check_span(real(table, "frequency"), *NOISE_SWEEP_HZ, "the noise sweep", NOISE_STEP)
+    density = real(table, "onoise_spectrum")
+    if not np.all(density > 0):
+        raise ValueError("the output noise density is not positive throughout")
+    total = math.sqrt(integrate_power(frequency, density ** 2)) * 1e3
+
+    lines = []
+    if "inoise_spectrum" in table:
+        referred = real(table, "inoise_spectrum")
+        if not np.all(referred > 0):
+            raise ValueError("the input-referred noise density is not positive throughout")
+        at = 10 ** np.interp(math.log10(NOISE_REPORT_HZ), np.log10(frequency), np.log10(referred))
+        lines.append(f"input-referred noise {at * 1e9:.6g} nV/rtHz at {NOISE_REPORT_HZ / 1e6:g} MHz")
+    return total, lines
+
+
+def noise_figures(tables):
+    """One integrated noise figure for each (figure, table) pair."""
+    figures, lines = {}, []
+    for name, table in tables:
+        try:
+            figures[name], notes = noise_figure(table)
+        except (ValueError, KeyError) as error:
+            raise type(error)(f"{name}: {error}") from None
+        lines += [f"{name}: {note}" for note in notes]
+    return figures, lines
+
+
+# ---------------------------------------------------------------- command
+
+def measure(mode, folder, noise_tables=None):
+    folder = pathlib.Path(folder)
+    if mode == "ac":
+        return ac_figures(waves.read(folder / AC_TABLE), waves.read(folder / OP_TABLE))
+    if mode == "tran":
+        return tran_figures(waves.read(folder / TRAN_TABLE))
+    if mode == "loop":
+        return loop_figures(waves.read(folder / LOOP_TABLE))
+    if mode == "start":
+        return start_figures(waves.read(folder / START_TABLE))
+    pairs = noise_tables or [(NOISE_FIGURE, NOISE_TABLE)]
+    return noise_figures([(name, waves.read(folder / path)) for name, path in pairs])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.postamp")
+    parser.add_argument("mode", choices=["ac", "tran", "loop", "start", "noise"])
+    parser.add_argument("--table", nargs=2, action="append", metavar=("FIGURE", "FILE"),
+                        help=f"noise: integrate FILE into FIGURE, repeatable (default {NOISE_FIGURE} {NOISE_TABLE})")
+    args = parser.parse_args(argv)
+    names = [name for name, _ in args.table or []]
+    if args.table and args.mode != "noise":
+        parser.error("--table belongs to noise")
+    if len(set(names)) != len(names) or not all(name.isidentifier() for name in names):
+        parser.error("figure names must be distinct plain words")
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit(f"postamp {args.mode}: SIGNOFF_DIR is not set")
+    try:
+        figures, lines = measure(args.mode, folder, args.table)
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"postamp {args.mode}: {error}")
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,399 @@
+# =============================================================================
+# test_postamp.py  post-amplifier and bias figures on known signals
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import postamp
+
+
+def write_table(path, columns):
+    """A table as wrdata writes it, a complex vector as two columns of one name."""
+    names, data = [], []
+    for name, values in columns:
+        values = np.atleast_1d(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = "".join(" " + " ".join(f"{value:.10e}" for value in row) + "\n" for row in np.column_stack(data))
+    path.write_text(" " + " ".join(names) + "\n" + rows)
+
+
+def sweep(low, high, per_decade):
+    points = int(math.floor(math.log10(high / low) * per_decade + 1e-9)) + 1
+    return low * 10 ** (np.arange(points) / per_decade)
+
+
+def solve(function, low, high):
+    """Root of function between low and high by bisection in log frequency."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (function(low) > 0) == (function(middle) > 0):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def run(folder, monkeypatch, capsys, argv):
+    """Figures printed by the command, or None with its exit code when it fails."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    try:
+        postamp.main(argv)
+    except SystemExit as stop:
+        output = capsys.readouterr().out
+        assert " = " not in output
+        return None, stop.code
+    output = capsys.readouterr().out
+    figures = {}
+    for line in output.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures, 0
+
+
+# ---------------------------------------------------------------- gain and bandwidth
+
+# ngspice's ac spreads its steps so that the last point lands on the stop
+AC_FREQUENCY = np.logspace(5, math.log10(2e10), 214)
+
+
+def band_pass(frequency, gain=400.0, low=1.4e6, high=800e6, notch=None):
+    s = 1j * frequency
+    response = gain * (s / low) / (1 + s / low) / (1 + s / high)
+    if notch is not None:
+        # -20 dB notch, deeper than 3 dB, inside the pass band
+        x = s / notch
+        response = response * (x * x + x / 5 + 1) / (x * x + 2 * x + 1)
+    return response
+
+
+def ac_table(response, frequency=AC_FREQUENCY):
+    return {"frequency": frequency, "v(outp)": 0.5 * response + 0.1, "v(outn)": -0.5 * response + 0.1}
+
+
+def band_pass_answer(**shape):
+    magnitude = lambda f: abs(band_pass(np.array([f]), **shape)[0])
+    peak = max(magnitude(f) for f in sweep(1e5, 2e10, 4000))
+    target = peak * 10 ** (-3 / 20)
+    return 20 * math.log10(peak), solve(lambda f: magnitude(f) - target, 1e8, 2e10)
+
+
+def test_one_pole_band_pass():
+    gain_db, upper = band_pass_answer()
+    figures, lines = postamp.ac_figures(ac_table(band_pass(AC_FREQUENCY)))
+    assert gain_db == pytest.approx(52.04, abs=0.02)
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures["bw_mhz"] == pytest.approx(upper / 1e6, rel=2e-3)
+    corner = [line for line in lines if line.startswith("low-frequency corner")]
+    assert float(corner[0].split()[2]) == pytest.approx(1.4, rel=5e-3)
+    assert not any(" = " in line for line in lines)
+
+
+def test_upper_edge_is_the_last_fall():
+    gain_db, upper = band_pass_answer(notch=20e6)
+    figures, _ = postamp.ac_figures(ac_table(band_pass(AC_FREQUENCY, notch=20e6)))
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures["bw_mhz"] == pytest.approx(upper / 1e6, rel=2e-3)
+    assert 600 < figures["bw_mhz"] < 900
+
+
+def test_two_pole_low_pass():
+    # two equal poles at 1.2 GHz are 3 dB down where (1 + x^2)^2 = 10^0.3
+    s = 1j * AC_FREQUENCY
+    figures, _ = postamp.ac_figures(ac_table(300 / (1 + s / 1.2e9) ** 2))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(300), abs=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(1200 * math.sqrt(10 ** 0.15 - 1), rel=2e-3)
+
+
+def test_one_output_alone_is_not_the_gain():
+    table = ac_table(band_pass(AC_FREQUENCY))
+    table["v(outn)"] = np.full_like(table["v(outn)"], 0.1 + 0j)
+    assert postamp.ac_figures(table)[0]["gain_db"] == pytest.approx(52.04 - 6.02, abs=0.03)
+
+
+def test_band_past_the_sweep_fails():
+    with pytest.raises(ValueError, match="still within 3 dB"):
+        postamp.ac_figures(ac_table(band_pass(AC_FREQUENCY, high=1e11)))
+
+
+def test_short_or_real_ac_table_fails():
+    table = ac_table(band_pass(AC_FREQUENCY))
+    with pytest.raises(ValueError, match="ends at"):
+        postamp.ac_figures({name: values[:150] for name, values in table.items()})
+    table["v(outp)"] = np.abs(table["v(outp)"])
+    with pytest.raises(ValueError, match="real"):
+        postamp.ac_figures(table)
+
+
+# ---------------------------------------------------------------- limited swing
+
+TRAN_TIME = np.arange(0, 60e-9 + 1e-15, 2e-12)
+
+
+def tran_table(amplitude=0.3, offset=0.05):
+    """500 MHz output with a large start-up transient that dies before 44 ns."""
+    wave = amplitude * np.sin(2 * np.pi * 500e6 * TRAN_TIME) + offset
+    wave = wave + 0.5 * np.exp(-TRAN_TIME / 2e-9)
+    source = 1e-3 * np.sin(2 * np.pi * 500e6 * TRAN_TIME)
+    return {"time": TRAN_TIME, "v(outp)": 0.9 + wave / 2, "v(outn)": 0.9 - wave / 2,
+            "v(inp)": 0.6 + source / 2, "v(inn)": 0.6 - source / 2}
+
+
+def test_swing_of_a_known_sine():
+    figures, lines = postamp.tran_figures(tran_table())
+    assert figures["swing_mvpp"] == pytest.approx(600, abs=0.1)
+    assert "input 2 mVpp" in lines[0] and " = " not in lines[0]
+
+
+def test_swing_ignores_an_offset_and_the_start():
+    figures, _ = postamp.tran_figures(tran_table(amplitude=0.2, offset=-0.12))
+    assert figures["swing_mvpp"] == pytest.approx(400, abs=0.1)
+
+
+def test_short_run_or_flat_output_fails():
+    table = tran_table()
+    with pytest.raises(ValueError, match="ends at"):
+        postamp.tran_figures({name: values[:25000] for name, values in table.items()})
+    table["v(outp)"] = table["v(outn)"] = np.full_like(TRAN_TIME, 0.9)
+    with pytest.raises(ValueError, match="does not move"):
+        postamp.tran_figures(table)
+
+
+# ---------------------------------------------------------------- offset loop
+
+LOOP_FREQUENCY = sweep(1.0, 1e10, 40)
+
+
+def loop_table(gain):
+    """Loop gain L as the bench sees it, v(off) = -L v(fb) with 1 V injected differentially."""
+    return {"frequency": LOOP_FREQUENCY,
+            "v(offp)": -gain / 2, "v(offn)": gain / 2,
+            "v(fbp)": np.full_like(gain, 0.5), "v(fbn)": np.full_like(gain, -0.5)}
+
+
+def two_pole(dc, first, second):
+    s = 1j * LOOP_FREQUENCY
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def two_pole_margin(dc, first, second):
+    unity = solve(lambda f: dc / math.hypot(1, f / first) / math.hypot(1, f / second) - 1, 1.0, 1e10)
+    return 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+
+
+@pytest.mark.parametrize("second", [1e9, 2e6])
+def test_margin_of_a_known_loop(second):
+    answer = two_pole_margin(80, 1e4, second)
+    figures, lines = postamp.loop_figures(loop_table(two_pole(80, 1e4, second)))
+    assert figures["pm_deg"] == pytest.approx(answer, abs=0.1)
+    assert lines[0].startswith("loop gain 38.06") and " = " not in lines[0]
+
+
+def test_margins_differ_enough_to_tell_apart():
+    assert two_pole_margin(80, 1e4, 1e9) > 85
+    assert 60 < two_pole_margin(80, 1e4, 2e6) < 75
+
+
+def test_loop_positive_at_dc_fails():
+    with pytest.raises(ValueError, match="not negative at DC"):
+        postamp.loop_figures(loop_table(-two_pole(80, 1e4, 1e9)))
+
+
+def test_loop_under_unity_fails():
+    with pytest.raises(ValueError, match="never falls through 0 dB"):
+        postamp.loop_figures(loop_table(two_pole(0.5, 1e4, 1e9)))
+
+
+# ---------------------------------------------------------------- bias start-up
+
+START_TIME = np.arange(0, 25e-6 + 1e-12, 5e-9)
+
+
+def ramp(start, end, top):
+    return top * np.clip((START_TIME - start) / (end - start), 0, 1)
+
+
+def start_table(gm_tail, out_tail, supply_ramp=10e-6):
+    return {"time": START_TIME, "v(vdd)": ramp(0, supply_ramp, 1.2),
+            postamp.GM_TAIL: gm_tail, postamp.OUT_TAIL: out_tail}
+
+
+@pytest.mark.parametrize("late", ["gm", "out"])
+def test_later_tail_sets_start(late):
+    # a tail ramped from 9.5 to 10.5 us enters 10 % at 10.4 us, the other at 9.9 us
+    slow = ramp(9.5e-6, 10.5e-6, 400e-6)
+    fast = ramp(9.0e-6, 10.0e-6, 500e-6)
+    tables = (slow, fast) if late == "gm" else (fast, slow)
+    figures, lines = postamp.start_figures(start_table(*tables))
+    assert figures["start_us"] == pytest.approx(1.4, abs=2e-3)
+    assert not any(" = " in line for line in lines)
+
+
+def test_start_counts_from_the_supply():
+    # a 5 us ramp puts VDD at 90 % at 4.5 us
+    figures, _ = postamp.start_figures(start_table(ramp(5e-6, 6e-6, 300e-6), ramp(1e-6, 2e-6, 300e-6), 5e-6))
+    assert figures["start_us"] == pytest.approx(1.4, abs=2e-3)
+
+
+def test_tails_already_in_band_give_zero():
+    figures, _ = postamp.start_figures(start_table(ramp(2e-6, 8e-6, 400e-6), ramp(3e-6, 8.5e-6, 500e-6)))
+    assert figures["start_us"] == 0
+
+
+def test_overshoot_enters_on_the_way_up():
+    tail = ramp(9.5e-6, 10.5e-6, 800e-6) - ramp(10.5e-6, 12e-6, 400e-6)
+    figures, _ = postamp.start_figures(start_table(tail, ramp(0, 1e-6, 500e-6)))
+    assert figures["start_us"] == pytest.approx(0.95, abs=2e-3)
+
+
+@pytest.mark.parametrize("weak", ["gm", "out"])
+def test_low_end_value_fails(weak):
+    good, low = ramp(9e-6, 10e-6, 400e-6), ramp(9e-6, 10e-6, 90e-6)
+    tables = (low, good) if weak == "gm" else (good, low)
+    with pytest.raises(ValueError, match="under 100 uA"):
+        postamp.start_figures(start_table(*tables))
+
+
+def test_flat_supply_or_short_run_fails():
+    table = start_table(ramp(9e-6, 10e-6, 400e-6), ramp(9e-6, 10e-6, 400e-6))
+    table["v(vdd)"] = np.full_like(START_TIME, 1.2)
+    with pytest.raises(ValueError, match="never rises"):
+        postamp.start_figures(table)
+    table = start_table(ramp(9e-6, 10e-6, 400e-6), ramp(9e-6, 10e-6, 400e-6))
+    with pytest.raises(ValueError, match="ends at"):
+        postamp.start_figures({name: values[:4000] for name, values in table.items()})
+
+
+# ---------------------------------------------------------------- output noise
+
+NOISE_FREQUENCY = sweep(1e5, 2e10, 20)
+
+
+def test_flat_noise_over_the_band():
+    density = np.full_like(NOISE_FREQUENCY, 1e-7)
+    total, _ = postamp.noise_figure({"frequency": NOISE_FREQUENCY, "onoise_spectrum": density})
+    assert total == pytest.approx(1e-7 * math.sqrt(NOISE_FREQUENCY[-1] - 1e5) * 1e3, rel=1e-9)
+
+
+def test_one_pole_noise():
+    density = 2e-7 / np.sqrt(1 + (NOISE_FREQUENCY / 1e9) ** 2)
+    power = 4e-14 * 1e9 * (math.atan(NOISE_FREQUENCY[-1] / 1e9) - math.atan(1e5 / 1e9))
+    total, _ = postamp.noise_figure({"frequency": NOISE_FREQUENCY, "onoise_spectrum": density})
+    assert total == pytest.approx(math.sqrt(power) * 1e3, rel=3e-3)
+
+
+def test_bad_noise_table_fails():
+    density = np.full_like(NOISE_FREQUENCY, 1e-7)
+    with pytest.raises(ValueError, match="ends at"):
+        postamp.noise_figure({"frequency": NOISE_FREQUENCY[:90], "onoise_spectrum": density[:90]})
+    density[40] = 0
+    with pytest.raises(ValueError, match="not positive"):
+        postamp.noise_figure({"frequency": NOISE_FREQUENCY, "onoise_spectrum": density})
+    with pytest.raises(KeyError):
+        postamp.noise_figure({"frequency": NOISE_FREQUENCY, "inoise_spectrum": density})
+
+
+# ---------------------------------------------------------------- files and command
+
+def flat_noise_mv(level):
+    return level * math.sqrt(NOISE_FREQUENCY[-1] - 1e5) * 1e3
+
+
+def write_noise(path, level):
+    write_table(path, [("frequency", NOISE_FREQUENCY),
+                       ("onoise_spectrum", np.full_like(NOISE_FREQUENCY, level)),
+                       ("inoise_spectrum", np.full_like(NOISE_FREQUENCY, level / 100))])
+
+
+def write_all(folder):
+    write_table(folder / postamp.AC_TABLE, list(ac_table(band_pass(AC_FREQUENCY)).items()))
+    write_table(folder / postamp.OP_TABLE, [("vdd", 1.2), ("i(vsupa)", 4e-3), ("i(vsubi)", 1e-4)])
+    write_table(folder / postamp.TRAN_TABLE, list(tran_table().items()))
+    write_table(folder / postamp.LOOP_TABLE, list(loop_table(two_pole(80, 1e4, 1e9)).items()))
+    write_table(folder / postamp.START_TABLE,
+                list(start_table(ramp(9.5e-6, 10.5e-6, 400e-6), ramp(9e-6, 10e-6, 500e-6)).items()))
+    write_noise(folder / postamp.NOISE_TABLE, 1e-7)
+
+
+def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path)
+    expected = {
+        "ac":    {"gain_db": band_pass_answer()[0], "bw_mhz": band_pass_answer()[1] / 1e6},
+        "tran":  {"swing_mvpp": 600},
+        "loop":  {"pm_deg": two_pole_margin(80, 1e4, 1e9)},
+        "start": {"start_us": 1.4},
+        "noise": {"noise_mv": flat_noise_mv(1e-7)},
+    }
+    for mode, answers in expected.items():
+        figures, code = run(tmp_path, monkeypatch, capsys, [mode])
+        assert code == 0 and figures == pytest.approx(answers, rel=2e-3), mode
+
+
+def test_second_noise_table_by_name(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path)
+    write_noise(tmp_path / "rectifier_noise.txt", 2e-7)
+    argv = ["noise", "--table", "noise_mv", postamp.NOISE_TABLE, "--table", "rect_noise_mv", "rectifier_noise.txt"]
+    figures, code = run(tmp_path, monkeypatch, capsys, argv)
+    assert code == 0
+    assert figures == pytest.approx({"noise_mv": flat_noise_mv(1e-7), "rect_noise_mv": flat_noise_mv(2e-7)}, rel=1e-5)
+
+    argv[-1] = "missing.txt"
+    figures, code = run(tmp_path, monkeypatch, capsys, argv)
+    assert figures is None and code not in (0, None)
+
+
+TABLES = [("ac", postamp.AC_TABLE), ("ac", postamp.OP_TABLE), ("tran", postamp.TRAN_TABLE),
+          ("loop", postamp.LOOP_TABLE), ("start", postamp.START_TABLE), ("noise", postamp.NOISE_TABLE)]
+
+
+@pytest.mark.parametrize("mode, name", TABLES)
+@pytest.mark.parametrize("damage", ["missing", "empty", "header only", "word", "short row", "not finite"])
+def test_damaged_table_fails(tmp_path, monkeypatch, capsys, mode, name, damage):
+    write_all(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "header only":
+        path.write_text(lines[0] + "\n")
+    elif damage == "word":
+        path.write_text("\n".join(lines[:-1] + [lines[-1].replace("e", "x", 1)]) + "\n")
+    elif damage == "short row":
+        path.write_text("\n".join(lines[:-1] + [lines[-1][:len(lines[-1]) // 2]]) + "\n")
+    else:
+        path.write_text("\n".join(lines[:-1] + [" ".join(["nan"] * len(lines[-1].split()))]) + "\n")
+    figures, code = run(tmp_path, monkeypatch, capsys, [mode])
+    assert figures is None and code not in (0, None)
+
+
+@pytest.mark.parametrize("mode, table, vector", [
+    ("ac", postamp.AC_TABLE, "v(outn)"), ("ac", postamp.OP_TABLE, "i(vsubi)"),
+    ("tran", postamp.TRAN_TABLE, "v(inn)"), ("loop", postamp.LOOP_TABLE, "v(fbp)"),
+    ("start", postamp.START_TABLE, postamp.OUT_TAIL), ("noise", postamp.NOISE_TABLE, "onoise_spectrum"),
+])
+def test_missing_vector_fails(tmp_path, monkeypatch, capsys, mode, table, vector):
+    write_all(tmp_path)
+    path = tmp_path / table
+    lines = [line.split() for line in path.read_text().splitlines()]
+    keep = [index for index, name in enumerate(lines[0]) if name != vector]
+    path.write_text("".join(" " + " ".join(line[index] for index in keep) + "\n" for line in lines))
+    figures, code = run(tmp_path, monkeypatch, capsys, [mode])
+    assert figures is None and code not in (0, None)
+
+
+def test_unset_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        postamp.main(["loop"])
+    assert stop.value.code not in (0, None)
+    assert " = " not in capsys.readouterr().out
