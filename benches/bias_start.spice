@@ -12,9 +12,8 @@ bias_start start-up of the constant-gm reference on a supply ramp
 Vdd    VDD    0      pwl(0 0 10u {vdd})
 Xiref  IREF   0      bench_iref
 Xbias  VDD 0 IREF ib_rssi ib_cmp ib_buf igm iout bias
-Vrssi  VDD    ib_rssi 0
-Vcmp   VDD    ib_cmp 0
-Vbuf   VDD    ib_buf 0
+* buffer bias diode, the buffer itself is not in this bench
+XMbuf  ib_buf ib_buf VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * -----------------------------------------------------------------------------
 * source and amplifier
@@ -31,9 +30,13 @@ Xamp   VDD 0 inp inn outp outn igm iout offp offn offp offn postamp
 * -----------------------------------------------------------------------------
 
 Xdiv   outp   outn   0 bench_divider
-* RSSI input estimate, 30 fF a side
-XCrp   outp   0      cap_cmim w=4.47e-6 l=4.47e-6
-XCrn   outn   0      cap_cmim w=4.47e-6 l=4.47e-6
+Xrssi  VDD    0 outp outn env envref ib_rssi rssi
+Xcmp   VDD    0 env envref cmp ib_cmp comparator
+
+* wire loads as at the top level
+XCw1   env    0      cparasitic c=20f
+XCw2   envref 0      cparasitic c=20f
+XCw3   cmp    0      cparasitic c=20f
 
 .control
 * Old tables go first, so a run that stops early leaves none for the post.

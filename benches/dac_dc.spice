@@ -7,10 +7,17 @@ dac_dc ladder span and buffer tracking at every code
 
 * ---------------------------------------------------------------- supply and bias
 Vdd    VDD   0     {vdd}
-* bench sink for IB until the bias cell is in place, copied from bench_iref
 Xiref  IREF  0     bench_iref
-Vsense IREF  0     dc 0
-Fib    IB    0     Vsense 1
+Xbias  VDD   0     IREF ib_rssi ib_cmp ib_buf igm iout bias
+
+* ---------------------------------------------------------------- other bias loads
+* PMOS diodes stand in for the RSSI and comparator, NMOS diodes for the
+* post-amplifier's XMD and XMO, so every mirror drain sits where it does at
+* the top level.
+XMrssi ib_rssi ib_rssi VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XMcmp  ib_cmp  ib_cmp  VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XMgm   igm     igm     0   0   sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMout  iout    iout    0   0   sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * ---------------------------------------------------------------- code drive
 Vc2    C2    0     dc 0
@@ -22,7 +29,7 @@ Xdrv0  D0    C0    VDD 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- ladder, buffer, loop filter
 Xdac   VDD   0     D2 D1 D0 TAP ladder_dac
-Xbuf   VDD   0     TAP VCTRL VCTRL IB buffer
+Xbuf   VDD   0     TAP VCTRL VCTRL ib_buf buffer
 Xlf    VCTRL 0     bench_loop_filter
 
 .control

@@ -12,11 +12,12 @@ postamp_ac small-signal gain and bandwidth of the post-amplifier
 Vdd    VDD    0      {vdd}
 Vsupa  VDD    vdd_pa 0
 Vsubi  VDD    vdd_bi 0
+* RSSI, comparator and buffer diode, kept out of the amplifier's current
+Vsurs  VDD    vdd_rs 0
 Xiref  IREF   0      bench_iref
 Xbias  vdd_bi 0 IREF ib_rssi ib_cmp ib_buf igm iout bias
-Vrssi  VDD    ib_rssi 0
-Vcmp   VDD    ib_cmp 0
-Vbuf   VDD    ib_buf 0
+* buffer bias diode, the buffer itself is not in this bench
+XMbuf  ib_buf ib_buf vdd_rs vdd_rs sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * -----------------------------------------------------------------------------
 * source and amplifier
@@ -35,9 +36,13 @@ Xamp   vdd_pa 0 inp inn outp outn igm iout offp offn offp offn postamp
 * -----------------------------------------------------------------------------
 
 Xdiv   outp   outn   0 bench_divider
-* RSSI input estimate, 30 fF a side
-XCrp   outp   0      cap_cmim w=4.47e-6 l=4.47e-6
-XCrn   outn   0      cap_cmim w=4.47e-6 l=4.47e-6
+Xrssi  vdd_rs 0 outp outn env envref ib_rssi rssi
+Xcmp   vdd_rs 0 env envref cmp ib_cmp comparator
+
+* wire loads as at the top level
+XCw1   env    0      cparasitic c=20f
+XCw2   envref 0      cparasitic c=20f
+XCw3   cmp    0      cparasitic c=20f
 
 .control
 * Old tables go first, so a run that stops early leaves none for the post.
@@ -46,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 
 op
-wrdata postamp_ac_op.txt i(vsupa) i(vsubi)
+wrdata postamp_ac_op.txt i(vsupa) i(vsubi) i(vsurs)
 
 ac dec 40 1e5 2e10
 wrdata postamp_ac.txt v(outp) v(outn)

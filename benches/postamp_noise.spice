@@ -1,6 +1,6 @@
-postamp_noise integrated output noise of the post-amplifier
+postamp_noise integrated noise at the post-amplifier output and the rectifier input
 * =============================================================================
-* postamp_noise.spice  post-amplifier output noise from .noise
+* postamp_noise.spice  output and rectifier-input noise from .noise
 * =============================================================================
 
 .include fixture.inc
@@ -12,9 +12,8 @@ postamp_noise integrated output noise of the post-amplifier
 Vdd    VDD    0      {vdd}
 Xiref  IREF   0      bench_iref
 Xbias  VDD 0 IREF ib_rssi ib_cmp ib_buf igm iout bias
-Vrssi  VDD    ib_rssi 0
-Vcmp   VDD    ib_cmp 0
-Vbuf   VDD    ib_buf 0
+* buffer bias diode, the buffer itself is not in this bench
+XMbuf  ib_buf ib_buf VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * -----------------------------------------------------------------------------
 * source and amplifier
@@ -32,20 +31,29 @@ Xamp   VDD 0 inp inn outp outn igm iout offp offn offp offn postamp
 * -----------------------------------------------------------------------------
 
 Xdiv   outp   outn   0 bench_divider
-* RSSI input estimate, 30 fF a side
-XCrp   outp   0      cap_cmim w=4.47e-6 l=4.47e-6
-XCrn   outn   0      cap_cmim w=4.47e-6 l=4.47e-6
+Xrssi  VDD    0 outp outn env envref ib_rssi rssi
+Xcmp   VDD    0 env envref cmp ib_cmp comparator
+
+* wire loads as at the top level
+XCw1   env    0      cparasitic c=20f
+XCw2   envref 0      cparasitic c=20f
+XCw3   cmp    0      cparasitic c=20f
 
 .control
 * Old tables go first, so a run that stops early leaves none for the post.
-shell rm -f postamp_noise_out.txt
+shell rm -f postamp_noise_out.txt postamp_noise_rect.txt
 set wr_singlescale
 set wr_vecnames
 
-* The figure is an estimate from .noise, taken at the amplifier output. The
-* detector's own low-pass is not in this bench.
+* amplifier output
 noise v(outp, outn) vsrcp dec 20 1e5 2e10
 setplot noise1
 wrdata postamp_noise_out.txt onoise_spectrum inoise_spectrum
+
+* rectifier input, after the RSSI low-pass
+* Each noise run adds a spectrum plot and a total plot, so this spectrum is noise3.
+noise v(xrssi.lpfp, xrssi.lpfn) vsrcp dec 20 1e5 2e10
+setplot noise3
+wrdata postamp_noise_rect.txt onoise_spectrum inoise_spectrum
 .endc
 .end

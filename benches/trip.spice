@@ -5,16 +5,6 @@ trip level of the RSSI and comparator at 200 MHz and 600 MHz
 
 .include fixture.inc
 
-* ----------------------------------------------------------------- bench bias
-* Until the bias cell is in place, each IB pin is sunk by a copy of the bench
-* IREF, so the threshold still tracks the corner's rppd.
-.subckt bench_isink IB VSS
-Vref  ref  VSS  dc 0.6
-Vsns  ref  rtop dc 0
-XRref rtop VSS  VSS rppd w=1e-6 l=229.5e-6
-Fout  IB   VSS  Vsns 1
-.ends bench_isink
-
 * ----------------------------------------------------------------- stimulus
 * Differential peak-to-peak amplitude at the source, in volts. Both ramps
 * climb 0.08 mVpp/ns, slow against the 20 ns envelope and the comparator.
@@ -41,17 +31,26 @@ Bn     srcn cm   v = -0.25*v(amp)*v(sig)
 Rp     srcp INP  400
 Rn     srcn INN  400
 
+* ----------------------------------------------------------------- bias
+Xiref  IREF 0    bench_iref
+Xbias  VDD  0    IREF ib_rssi ib_cmp ib_buf igm iout bias
+
+* post-amplifier and buffer bias loads, as inside those cells
+XMgm   igm    igm    0    0    sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMout  iout   iout   0    0    sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+XMbuf  ib_buf ib_buf VDD  VDD  sg13_lv_pmos w=5u l=1u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+
 * ----------------------------------------------------------------- device under test
 Xdiv   INP  INN  0    bench_divider
 Xrssi  VDD  0    INP  INN  ENV  ENVREF ib_rssi rssi
 Xcmp   VDD  0    ENV  ENVREF CMP ib_cmp comparator
-Xsr    ib_rssi 0 bench_isink
-Xsc    ib_cmp  0 bench_isink
 
 * synchroniser D pin and its wire
 XCd    CMP  0    cparasitic c=5f
 
-* ----------------------------------------------------------------- constants for the control section
+* ----------------------------------------------------------------- constants for the measurement
+* These reach the measurement script through the operating-point table, so
+* the comparator level and the ramp windows are stated only here.
 Vhalf  half      0  {vdd/2}
 Vt1    t_first   0  {t_start}
 Vt2    t_end1    0  {t_start + t_ramp1}
@@ -59,39 +58,25 @@ Vt3    t_second  0  {t_second}
 Vt4    t_end2    0  {t_stop}
 
 .control
-save v(INP) v(INN) v(CMP) v(ENV) v(ENVREF) v(half) v(t_first) v(t_end1) v(t_second) v(t_end2)
+* Old tables go first, so a run that stops early leaves none for the post.
+shell rm -f trip_marks.txt trip_tran.txt
+set wr_singlescale
+set wr_vecnames
+
+* comparator level and ramp windows
+save v(half) v(t_first) v(t_end1) v(t_second) v(t_end2)
 op
+wrdata trip_marks.txt v(half) v(t_first) v(t_end1) v(t_second) v(t_end2)
 let t_stop = v(t_end2)
+
+* both ramps
+* The operating-point saves are dropped first, so only three nodes are kept.
+delete all
+save v(INP) v(INN) v(CMP)
 tran 80p $&t_stop 0 80p
 let vin = v(INP) - v(INN)
-let half = v(half)[0]
-let from1 = v(t_first)[0]
-let to1 = v(t_end1)[0]
-let from2 = v(t_second)[0]
-let to2 = v(t_end2)[0]
-
-* rise of CMP on each ramp
-* A failed search keeps -1, so no figure is printed.
-let t_rise1 = -1
-let t_rise2 = -1
-meas tran t_rise1 when v(CMP)=$&half rise=1 from=$&from1 to=$&to1
-meas tran t_rise2 when v(CMP)=$&half rise=1 from=$&from2 to=$&to2
-
-* amplitude at the input pins over the last two periods before the rise
-if t_rise1 > 0
-  let start1 = t_rise1 - 10n
-  meas tran vmax1 max vin from=$&start1 to=$&t_rise1
-  meas tran vmin1 min vin from=$&start1 to=$&t_rise1
-  let trip = 1000*(vmax1 - vmin1)
-  echo "trip_mvpp = $&trip"
-end
-if t_rise2 > 0
-  let start2 = t_rise2 - 3.34n
-  meas tran vmax2 max vin from=$&start2 to=$&t_rise2
-  meas tran vmin2 min vin from=$&start2 to=$&t_rise2
-  let trip600 = 1000*(vmax2 - vmin2)
-  echo "trip600_mvpp = $&trip600"
-end
+wrdata trip_tran.txt vin v(CMP)
+echo "trip: tables written"
 .endc
 
 .end

@@ -32,8 +32,8 @@ XCC    vcm    VSS    cap_cmim w=20e-6 l=20e-6
 * 4 pF and 40 kohm, high-pass corner 1 MHz
 XCIP   INP    inp_g  cap_cmim w=52e-6 l=52e-6
 XCIN   INN    inn_g  cap_cmim w=52e-6 l=52e-6
-XRIP   inp_g  vcm    VSS  rppd w=0.5e-6 l=78.76e-6
-XRIN   inn_g  vcm    VSS  rppd w=0.5e-6 l=78.76e-6
+XRIP   inp_g  vcm    VSS  rppd w=0.5e-6 l=315e-6
+XRIN   inn_g  vcm    VSS  rppd w=0.5e-6 l=315e-6
 
 * -----------------------------------------------------------------------------
 * input stage with cancelling pair
@@ -54,8 +54,8 @@ XM0TN  s0_n   IGM    VSS    VSS  sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p 
 XR0    s0_p   s0_n   VSS  rppd w=1e-6 l=6.01e-6
 
 * 300 ohm loads, first-stage gain 3.4
-XR1P   VDD    s1_p   VSS  rppd w=4e-6 l=4.419e-6
-XR1N   VDD    s1_n   VSS  rppd w=4e-6 l=4.419e-6
+XR1P   VDD    s1_p   VSS  rppd w=4e-6 l=5.892e-6
+XR1N   VDD    s1_n   VSS  rppd w=4e-6 l=5.892e-6
 
 * -----------------------------------------------------------------------------
 * gain cells
@@ -66,26 +66,26 @@ XR1N   VDD    s1_n   VSS  rppd w=4e-6 l=4.419e-6
 XM2A   s2_n   s1_p   s2_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM2B   s2_p   s1_n   s2_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM2T   s2_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
-XR2P   VDD    s2_p   VSS  rppd w=2e-6 l=7.76e-6
-XR2N   VDD    s2_n   VSS  rppd w=2e-6 l=7.76e-6
+XR2P   VDD    s2_p   VSS  rppd w=2e-6 l=7.23e-6
+XR2N   VDD    s2_n   VSS  rppd w=2e-6 l=7.23e-6
 
 XM3A   s3_n   s2_p   s3_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM3B   s3_p   s2_n   s3_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM3T   s3_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
-XR3P   VDD    s3_p   VSS  rppd w=2e-6 l=7.76e-6
-XR3N   VDD    s3_n   VSS  rppd w=2e-6 l=7.76e-6
+XR3P   VDD    s3_p   VSS  rppd w=2e-6 l=7.23e-6
+XR3N   VDD    s3_n   VSS  rppd w=2e-6 l=7.23e-6
 
 XM4A   s4_n   s3_p   s4_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM4B   s4_p   s3_n   s4_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM4T   s4_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
-XR4P   VDD    s4_p   VSS  rppd w=2e-6 l=7.76e-6
-XR4N   VDD    s4_n   VSS  rppd w=2e-6 l=7.76e-6
+XR4P   VDD    s4_p   VSS  rppd w=2e-6 l=7.23e-6
+XR4N   VDD    s4_n   VSS  rppd w=2e-6 l=7.23e-6
 
 XM5A   s5_n   s4_p   s5_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM5B   s5_p   s4_n   s5_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM5T   s5_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
-XR5P   VDD    s5_p   VSS  rppd w=2e-6 l=7.76e-6
-XR5N   VDD    s5_n   VSS  rppd w=2e-6 l=7.76e-6
+XR5P   VDD    s5_p   VSS  rppd w=2e-6 l=7.23e-6
+XR5N   VDD    s5_n   VSS  rppd w=2e-6 l=7.23e-6
 
 * output cell, 0.5 mA tail and 1.15 kohm loads, 1.15 Vpp limited swing
 XM6A   OUTN   s5_p   s6_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u

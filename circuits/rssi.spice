@@ -37,8 +37,8 @@ XMfsn   bufn   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=12 as=23.8p  ad=2
 * together about 1.1 GHz so that a 600 MHz IF still reaches the rectifier.
 XCbp    bufp   lpfap  cap_cmim w=44.7u l=44.7u                                                         ; 3 pF, gate divider loss under 6%
 XCbn    bufn   lpfan  cap_cmim w=44.7u l=44.7u
-XR2p    lpfap  lpfp   VSS  rppd w=2u   l=3.8u                                                          ; 0.5 kohm
-XR2n    lpfan  lpfn   VSS  rppd w=2u   l=3.8u
+XR2p    lpfap  lpfp   VSS  rppd w=2u   l=11.4u                                                         ; 0.5 kohm
+XR2n    lpfan  lpfn   VSS  rppd w=2u   l=11.4u
 XRbp    lpfp   mid    VSS  rppd w=0.5u l=192u                                                          ; 100 kohm, bias from mid
 XRbn    lpfn   mid    VSS  rppd w=0.5u l=192u
 

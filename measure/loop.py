@@ -45,6 +45,11 @@ def margin(frequency, gain):
     level = magnitude_db(gain)
     phase = phase_deg(gain)
 
+    # A loop gain that starts near 180 deg is positive feedback at DC, and the
+    # margin formula would then report about 270 deg.
+    if abs(phase[0]) > 100:
+        raise ValueError(f"the loop gain starts at {phase[0]:.0f} deg, not negative feedback at DC")
+
     # first sample at or below 0 dB after one above it
     falls = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
     if not len(falls):

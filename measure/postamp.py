@@ -20,6 +20,9 @@ LOOP_TABLE   = "postamp_loop.txt"
 START_TABLE  = "bias_start.txt"
 NOISE_TABLE  = "postamp_noise_out.txt"
 NOISE_FIGURE = "noise_mv"
+RECT_TABLE   = "postamp_noise_rect.txt"
+RECT_FIGURE  = "rect_noise_mv"
+NOISE_PAIRS  = [(NOISE_FIGURE, NOISE_TABLE), (RECT_FIGURE, RECT_TABLE)]
 GM_TAIL      = "@n.xamp.xm2t.nsg13_lv_nmos[ids]"
 OUT_TAIL     = "@n.xamp.xm6t.nsg13_lv_nmos[ids]"
 
@@ -251,7 +254,7 @@ def noise_figure(table):
 
 
 def noise_figures(tables):
-    """One integrated noise figure for each (figure, table) pair."""
+    """One integrated noise figure for each (figure, table) pair, none if any table fails."""
     figures, lines = {}, []
     for name, table in tables:
         try:
@@ -274,7 +277,7 @@ def measure(mode, folder, noise_tables=None):
         return loop_figures(waves.read(folder / LOOP_TABLE))
     if mode == "start":
         return start_figures(waves.read(folder / START_TABLE))
-    pairs = noise_tables or [(NOISE_FIGURE, NOISE_TABLE)]
+    pairs = noise_tables or NOISE_PAIRS
     return noise_figures([(name, waves.read(folder / path)) for name, path in pairs])
 
 
@@ -282,7 +285,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.postamp")
     parser.add_argument("mode", choices=["ac", "tran", "loop", "start", "noise"])
     parser.add_argument("--table", nargs=2, action="append", metavar=("FIGURE", "FILE"),
-                        help=f"noise: integrate FILE into FIGURE, repeatable (default {NOISE_FIGURE} {NOISE_TABLE})")
+                        help="noise: integrate FILE into FIGURE, repeatable (default "
+                             + ", ".join(f"{name} {path}" for name, path in NOISE_PAIRS) + ")")
     args = parser.parse_args(argv)
     names = [name for name, _ in args.table or []]
     if args.table and args.mode != "noise":

@@ -64,11 +64,10 @@ def test_phase_unwrapped_past_minus_180():
     assert found.margin_deg < -70
 
 
-def test_inverted_loop_is_not_a_good_margin():
+def test_inverted_loop_fails():
     frequency = frequencies()
-    unity, margin = two_pole_answer(1000, 1e4, 1e7)
-    found = loop.margin(frequency, -two_pole(frequency, 1000, 1e4, 1e7))
-    assert abs(found.margin_deg - margin) == pytest.approx(180, abs=0.1)
+    with pytest.raises(ValueError):
+        loop.margin(frequency, -two_pole(frequency, 1000, 1e4, 1e7))
 
 
 def test_first_fall_is_taken_not_the_rise():
@@ -121,3 +120,4 @@ def test_bad_input_fails(change):
         frequency, gain = frequency[:0], gain[:0]
     with pytest.raises(ValueError):
         loop.margin(frequency, gain)
+

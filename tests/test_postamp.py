@@ -321,6 +321,7 @@ def write_all(folder):
     write_table(folder / postamp.START_TABLE,
                 list(start_table(ramp(9.5e-6, 10.5e-6, 400e-6), ramp(9e-6, 10e-6, 500e-6)).items()))
     write_noise(folder / postamp.NOISE_TABLE, 1e-7)
+    write_noise(folder / postamp.RECT_TABLE, 3e-8)
 
 
 def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
@@ -330,11 +331,31 @@ def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
         "tran":  {"swing_mvpp": 600},
         "loop":  {"pm_deg": two_pole_margin(80, 1e4, 1e9)},
         "start": {"start_us": 1.4},
-        "noise": {"noise_mv": flat_noise_mv(1e-7)},
+        "noise": {"noise_mv": flat_noise_mv(1e-7), "rect_noise_mv": flat_noise_mv(3e-8)},
     }
     for mode, answers in expected.items():
         figures, code = run(tmp_path, monkeypatch, capsys, [mode])
         assert code == 0 and figures == pytest.approx(answers, rel=2e-3), mode
+
+
+@pytest.mark.parametrize("output, rectifier", [(1e-7, 3e-8), (3e-8, 1e-7)])
+def test_rectifier_noise_from_its_own_table(tmp_path, monkeypatch, capsys, output, rectifier):
+    # 30 nV/rtHz flat from 100 kHz to 19.95 GHz integrates to 4.24 mV rms
+    write_all(tmp_path)
+    write_noise(tmp_path / postamp.NOISE_TABLE, output)
+    write_noise(tmp_path / postamp.RECT_TABLE, rectifier)
+    figures, code = run(tmp_path, monkeypatch, capsys, ["noise"])
+    assert code == 0
+    assert flat_noise_mv(3e-8) == pytest.approx(4.24, abs=0.01)
+    assert figures == pytest.approx({"noise_mv": flat_noise_mv(output), "rect_noise_mv": flat_noise_mv(rectifier)},
+                                    rel=1e-5)
+
+
+def test_missing_rectifier_table_fails(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path)
+    (tmp_path / postamp.RECT_TABLE).unlink()
+    figures, code = run(tmp_path, monkeypatch, capsys, ["noise"])
+    assert figures is None and code not in (0, None)
 
 
 def test_second_noise_table_by_name(tmp_path, monkeypatch, capsys):
@@ -351,7 +372,8 @@ def test_second_noise_table_by_name(tmp_path, monkeypatch, capsys):
 
 
 TABLES = [("ac", postamp.AC_TABLE), ("ac", postamp.OP_TABLE), ("tran", postamp.TRAN_TABLE),
-          ("loop", postamp.LOOP_TABLE), ("start", postamp.START_TABLE), ("noise", postamp.NOISE_TABLE)]
+          ("loop", postamp.LOOP_TABLE), ("start", postamp.START_TABLE), ("noise", postamp.NOISE_TABLE),
+          ("noise", postamp.RECT_TABLE)]
 
 
 @pytest.mark.parametrize("mode, name", TABLES)
@@ -380,6 +402,7 @@ def test_damaged_table_fails(tmp_path, monkeypatch, capsys, mode, name, damage):
     ("ac", postamp.AC_TABLE, "v(outn)"), ("ac", postamp.OP_TABLE, "i(vsubi)"),
     ("tran", postamp.TRAN_TABLE, "v(inn)"), ("loop", postamp.LOOP_TABLE, "v(fbp)"),
     ("start", postamp.START_TABLE, postamp.OUT_TAIL), ("noise", postamp.NOISE_TABLE, "onoise_spectrum"),
+    ("noise", postamp.RECT_TABLE, "onoise_spectrum"),
 ])
 def test_missing_vector_fails(tmp_path, monkeypatch, capsys, mode, table, vector):
     write_all(tmp_path)

@@ -1,0 +1,148 @@
+.. ============================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ============================================================================
+
+============
+Design Notes
+============
+
+Each note below is a failure met while designing the first cut, with its cause
+and the fix that was kept. Figures are from ``signoff sim`` runs of the named
+bench on the schematic.
+
+1. Post-Amplifier and Bias
+==========================
+
+1.1 Bandwidth
+   The first chain reached only 600 MHz at 46 dB, because the Miller load of
+   each next pair limited every stage. Cross-coupled MIM neutralising
+   capacitors of 1.4 to 1.7 times the gate-drain overlap raised the bandwidth
+   by about 35%. Larger values ring by more than 5% on a small step.
+
+1.2 Supply sensitivity of the constant-gm core
+   The core current rose 19% from 1.08 to 1.32 V through channel-length
+   modulation of the weakly inverted core and its PMOS mirror. An amplifier
+   biased from IREF now holds the two core drains equal.
+
+1.3 Equaliser offset at ff_cold
+   The equaliser's output pinned near its input pair's source and left a 66 mV
+   drain offset. A weaker PMOS mirror and a wider equaliser pair bring it to
+   12 mV or less.
+
+1.4 Start-up node at cold corners
+   The start-up node stayed at 0.5 to 0.75 V at -40 C and kept the kick device
+   half on. Its pull-down is now a copy of the core device M1, and the node
+   sits at a few millivolts once the core runs.
+
+1.5 Offset-loop range
+   One mismatch sample fell to 29.7 dB of gain. The kit draws a length error
+   of about 2 nm per instance whatever its area, which gives about 10 mV of
+   input offset on L 0.13 pairs, against a cancelling range of 30 mV and a loop
+   gain of 18. A degenerated 0.3 mA cancelling pair (range 90 mV) and a gain of
+   4.5 ahead of the low-pass (loop gain 83) fixed it without adding noise.
+
+1.6 Input common mode
+   Doubling the mirror diode dropped the input common-mode replica by 0.4 V
+   instead of 0.2 V and starved the input stage. The replica ratio was
+   restored.
+
+1.7 Gain spread under mismatch
+   A 1 um2 tail diode and a small core gave a gain sigma of 1.2 to 1.5 dB.
+   Tail mirrors at L 1 with an 8 um diode and a larger core give 0.85 dB.
+
+1.8 Bias sinks
+   The IB sinks gave 13.6 uA into a 1.2 V drain, 40% over the IREF copy. A
+   self-biased cascode mirror gives 10.3 uA at tt.
+
+2. RSSI and Comparator
+======================
+
+2.1 Rectifier sensitivity
+   An NMOS source-follower rectifier moved ENV by only 3 to 5 mV at the
+   threshold, so 1 mV of mismatch between the signal and replica pairs moved
+   the trip by about 10%. PMOS rectifiers with their sources on VDD, in weak
+   inversion (gm/ID 26), with summed drain currents, fixed it.
+
+2.2 Low-pass loss at 200 MHz
+   A passive low-pass driving the 230 fF rectifier gates passed only 0.54 at
+   200 MHz. PMOS source followers and a 3 pF coupling capacitor now drive the
+   rectifiers.
+
+2.3 Envelope time constant
+   The envelope came out at 40 to 60 ns because the comparator's gate and
+   drain capacitance were left out, which added 5 to 13 mVpp of ramp lag to
+   the trip. The filter capacitor is now sized with those loads.
+
+2.4 Comparator delay
+   The first comparator took 26 ns at 10 mV of overdrive. A smaller second
+   stage, a wider input pair and a cross-coupled load ratio of 1.15 bring it to
+   6.6 ns at tt.
+
+2.5 Threshold string
+   A separate PMOS source and NMOS sink on the threshold string let their
+   imbalance flow into the bias diode. The diode now sits at the top of the
+   string with one NMOS sink.
+
+2.6 Mirror ratio
+   An NMOS mirror of one 4 um finger against one 8 um finger gave 0.43 to 0.47
+   instead of 0.5, and the trip spread from 175 to 196 mVpp over the corners.
+   Equal fingers fixed it.
+
+2.7 Comparator headroom
+   At ss_cold the comparator tail ran out of headroom with ENV at 0.47 V on
+   1.08 V. ENV now rests at 0.28 V and the input pair is wider.
+
+3. Ladder and Buffer
+====================
+
+3.1 Tap node name
+   A ladder string node shared its name with a switch-tree node, which put
+   every tap at half its value. The string nodes now have names of their own.
+
+3.2 Input pair threshold
+   A single wide PMOS finger has a threshold about 0.1 V higher in the kit
+   model, which left a source-gate voltage of 0.63 V at ss_cold. Fingers of
+   5 um give 0.45 to 0.5 V.
+
+3.3 Output near the bottom tap
+   At ss_hot the output sits at 108 mV on code 0, and the NMOS second stage
+   went into triode, cutting the loop gain to 17 to 35 dB and leaving 8.7 mV of
+   error. Longer input devices, a 30 uA tail and a second stage sized for
+   balance fixed it.
+
+3.4 Systematic offset
+   The second-stage gate-source voltage did not match the load diode and gave
+   up to -2.7 mV of offset. The second stage was resized to 36 um, and the
+   nominal error is now under 0.7 mV.
+
+3.5 Margin with the ladder as source
+   The margin was 51 deg in the full bench against 68 deg from an ideal
+   source. The ladder's 14 to 42 kohm source impedance made a pole with the
+   80 um2 input gate. Input devices of 40 um2, a 2.8 pF Miller capacitor and
+   4 um switches restored it to 67 deg.
+
+3.6 Mirror pole and nulling resistor
+   Loads of 16/8 um were too slow and cost phase. Loads of 12/4 um and a 3.5
+   kohm nulling resistor (4 kohm left a 9 ns settling tail) are kept.
+
+4. Sweep and Benches
+====================
+
+4.1 Figures leaking from ngspice measures
+   ngspice prints each ``meas`` result as ``name = value``, which the sign-off
+   reads as a figure, so intermediate values showed up as figures. Every bench
+   now writes raw tables, and the figures come from the Python measurements in
+   ``measure/``, which have their own tests.
+
+4.2 Stale tables
+   The run folder of a bench is not cleared between runs, so a post script
+   could read the tables of an earlier run. Each deck deletes its own tables
+   before it simulates.
+
+4.3 Unset flip-flops in synthesis
+   The code register resets to 7, and the kit has reset flip-flops only.
+   Yosys left the preset bits unmapped until ``dfflegalize`` turned them into
+   reset flip-flops with inverters around them.
+
+4.4 Sweep run time
+   SWEEP_RUNTIME_NOTE

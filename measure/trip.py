@@ -1,0 +1,116 @@
+# =============================================================================
+# trip.py  RSSI trip amplitude on the two input ramps
+# =============================================================================
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measure import settle, waves
+
+# ---------------------------------------------------------------- bench tables
+MARKS_TABLE = "trip_marks.txt"
+TRAN_TABLE  = "trip_tran.txt"
+LEVEL       = "v(half)"
+INPUT       = "vin"
+OUTPUT      = "v(cmp)"
+
+# ---------------------------------------------------------------- ramps
+# figure, ramp start and end marks, window before the rise (two IF periods)
+RAMPS = (
+    ("trip_mvpp",    "v(t_first)",  "v(t_end1)", 10e-9),
+    ("trip600_mvpp", "v(t_second)", "v(t_end2)", 3.34e-9),
+)
+END_SLACK_S = 1e-12
+
+
+def single(table, name):
+    """The one value of an operating point."""
+    values = waves.column(table, name)
+    if len(values) != 1 or not np.isfinite(values[0]):
+        raise ValueError(f"{name} holds {len(values)} values, not one finite value")
+    return float(np.real(values[0]))
+
+
+def swing(time, signal, start, end):
+    """Peak-to-peak of signal from start to end, both ends interpolated."""
+    inside = (time > start) & (time < end)
+    values = np.concatenate([[settle.value_at(time, signal, start)], signal[inside],
+                             [settle.value_at(time, signal, end)]])
+    return float(values.max() - values.min())
+
+
+def trip_amplitude(time, vin, cmp, level, start, end, window):
+    """Peak-to-peak of vin over window before the first rise of cmp through level in a ramp.
+
+    Returns the amplitude in volts and the time of the rise.
+    """
+    time, cmp = settle.check_time(time, cmp)
+    time, vin = settle.check_time(time, vin)
+    if not time[0] <= start < end:
+        raise ValueError(f"the ramp from {start * 1e9:.4g} ns to {end * 1e9:.4g} ns is not in the run")
+    if time[-1] < end - END_SLACK_S:
+        raise ValueError(f"the run ends at {time[-1] * 1e9:.4g} ns, before the ramp ends at {end * 1e9:.4g} ns")
+    if settle.value_at(time, cmp, start) >= level:
+        raise ValueError(f"CMP is already high at the start of the ramp, {start * 1e9:.4g} ns")
+
+    rises = settle.crossings(time, cmp, level, 1)
+    rises = rises[(rises > start) & (rises <= end)]
+    if not len(rises):
+        raise ValueError(f"CMP never rises through {level:.4g} V from {start * 1e9:.4g} ns to {end * 1e9:.4g} ns")
+    rise = float(rises[0])
+
+    # A rise this early means the trip lies below the start of the ramp.
+    if rise - window < start:
+        raise ValueError(f"CMP rises at {rise * 1e9:.4g} ns, within {window * 1e9:.3g} ns of the ramp start")
+    return swing(time, vin, rise - window, rise), rise
+
+
+def measure(folder):
+    """Figures that could be taken, the errors of those that could not, and report lines."""
+    folder = pathlib.Path(folder)
+    marks = waves.read(folder / MARKS_TABLE)
+    tran = waves.read(folder / TRAN_TABLE)
+    level = single(marks, LEVEL)
+    time = waves.column(tran, "time")
+    vin = waves.column(tran, INPUT)
+    cmp = waves.column(tran, OUTPUT)
+    if np.iscomplexobj(vin) or np.iscomplexobj(cmp):
+        raise ValueError(f"{TRAN_TABLE}: a vector is complex")
+
+    figures, errors, lines = {}, {}, []
+    for name, start_mark, end_mark, window in RAMPS:
+        try:
+            start = single(marks, start_mark)
+            end = single(marks, end_mark)
+            amplitude, rise = trip_amplitude(time, vin, cmp, level, start, end, window)
+        except (ValueError, KeyError) as error:
+            errors[name] = str(error)
+            continue
+        figures[name] = amplitude * 1e3
+        lines.append(f"{name}: CMP rises at {rise * 1e9:.6g} ns, {amplitude * 1e3:.6g} mVpp at the input pins")
+    return figures, errors, lines
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("trip: SIGNOFF_DIR is not set")
+    try:
+        figures, errors, lines = measure(folder)
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"trip: {error}")
+    for line in lines:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if errors:
+        for name, error in errors.items():
+            print(f"trip: no {name}, {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
