@@ -29,7 +29,10 @@ XCC    vcm    VSS    cap_cmim w=20e-6 l=20e-6
 * input coupling
 * -----------------------------------------------------------------------------
 
-* 4 pF and 40 kohm, high-pass corner 1 MHz
+* 4 pF and 160 kohm, high-pass corner 250 kHz
+* The bias resistor is made larger than the corner needs. Its noise reaches
+* the gate through the coupling capacitor and falls as 1/R above the corner,
+* so 160 kohm gives a quarter of the rectifier-input noise of 40 kohm.
 XCIP   INP    inp_g  cap_cmim w=52e-6 l=52e-6
 XCIN   INN    inn_g  cap_cmim w=52e-6 l=52e-6
 XRIP   inp_g  vcm    VSS  rppd w=0.5e-6 l=315e-6
@@ -39,7 +42,7 @@ XRIN   inn_g  vcm    VSS  rppd w=0.5e-6 l=315e-6
 * input stage with cancelling pair
 * -----------------------------------------------------------------------------
 
-* input pair, gm/ID 18, fT 8 GHz at L 0.13, 1 nV/rtHz a device
+* input pair, gm/ID 18, fT 40 GHz at L 0.13, 1.05 nV/rtHz a device
 XM1A   s1_n   inp_g  s1_t   VSS  sg13_lv_nmos w=288u l=0.13u ng=36 as=57.12p ad=54.72p ps=318.3u pd=301.7u
 XM1B   s1_p   inn_g  s1_t   VSS  sg13_lv_nmos w=288u l=0.13u ng=36 as=57.12p ad=54.72p ps=318.3u pd=301.7u
 XM1T   s1_t   IGM    VSS    VSS  sg13_lv_nmos w=296u l=1u ng=74 as=57.44p ad=56.24p ps=332.7u pd=324.1u
@@ -53,7 +56,10 @@ XM0TP  s0_p   IGM    VSS    VSS  sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p 
 XM0TN  s0_n   IGM    VSS    VSS  sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 XR0    s0_p   s0_n   VSS  rppd w=1e-6 l=6.01e-6
 
-* 300 ohm loads, first-stage gain 3.4
+* 400 ohm loads, first-stage gain 3.9
+* The pair's own output resistance (about 0.7 kohm) sits across the loads.
+* The higher first-stage gain lowers the share of the second pair and the
+* later loads in the input-referred noise.
 XR1P   VDD    s1_p   VSS  rppd w=4e-6 l=5.892e-6
 XR1N   VDD    s1_n   VSS  rppd w=4e-6 l=5.892e-6
 
@@ -61,8 +67,10 @@ XR1N   VDD    s1_n   VSS  rppd w=4e-6 l=5.892e-6
 * gain cells
 * -----------------------------------------------------------------------------
 
-* pairs gm/ID 15, fT 12 GHz at L 0.13
-* 1.03 kohm loads, gain 2.5 a cell
+* pairs gm/ID 15, fT 50 GHz at L 0.13
+* 0.96 kohm loads, gain 2.4 a cell
+* The cell gain is set for 51 dB in all at ff_cold, the lowest corner. Any
+* more gain raises the noise at the rectifier input in step.
 XM2A   s2_n   s1_p   s2_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM2B   s2_p   s1_n   s2_t   VSS  sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XM2T   s2_t   IGM    VSS    VSS  sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u

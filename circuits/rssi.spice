@@ -15,8 +15,8 @@ XMth    bot    nbias  VSS  VSS  sg13_lv_nmos w=4u   l=8u    ng=1  as=1.36p  ad=1
 * 2 x I_TH x R_TH about mid. The diode is five rectifier devices, so each
 * rectifier device rests near 2.3 uA with its gate at mid.
 XMcd    top    top    VDD  VDD  sg13_lv_pmos w=150u l=0.75u ng=20 as=28.05p ad=25.5p ps=172.5u pd=156.8u ; 20 fingers of the rectifier device
-XRthp   top    mid    VSS  rppd w=1u   l=18.8u                                                          ; R_TH 4.9 kohm
-XRthn   mid    bot    VSS  rppd w=1u   l=18.8u
+XRthp   top    mid    VSS  rppd w=1u   l=18.3u                                                          ; R_TH 4.8 kohm, 190 mVpp trip at 200 MHz
+XRthn   mid    bot    VSS  rppd w=1u   l=18.3u
 
 * ----------------------------------------------------------------- input coupling
 XCcp    INP    folp   cap_cmim w=22.4u l=22.4u                                                         ; 0.75 pF, eight times the follower gate
@@ -33,11 +33,12 @@ XMfsp   bufp   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=12 as=23.8p  ad=2
 XMfsn   bufn   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=12 as=23.8p  ad=20.4p ps=144.8u pd=124.1u
 
 * ----------------------------------------------------------------- second coupling and low-pass
-* First pole at the follower output, second at R2 into the rectifier gate,
-* together about 1.1 GHz so that a 600 MHz IF still reaches the rectifier.
+* First pole at the follower output, second at R2 into the rectifier gate.
+* R2 sets the noise bandwidth at the rectifier input. At 1.5 kohm a 600 MHz IF
+* still trips under 300 mVpp, and the loss at 200 MHz is taken up in R_TH.
 XCbp    bufp   lpfap  cap_cmim w=44.7u l=44.7u                                                         ; 3 pF, gate divider loss under 6%
 XCbn    bufn   lpfan  cap_cmim w=44.7u l=44.7u
-XR2p    lpfap  lpfp   VSS  rppd w=2u   l=11.4u                                                         ; 0.5 kohm
+XR2p    lpfap  lpfp   VSS  rppd w=2u   l=11.4u                                                         ; 1.5 kohm
 XR2n    lpfan  lpfn   VSS  rppd w=2u   l=11.4u
 XRbp    lpfp   mid    VSS  rppd w=0.5u l=192u                                                          ; 100 kohm, bias from mid
 XRbn    lpfn   mid    VSS  rppd w=0.5u l=192u

@@ -145,4 +145,13 @@ bench on the schematic.
    reset flip-flops with inverters around them.
 
 4.4 Sweep run time
-   SWEEP_RUNTIME_NOTE
+   The plan gave the whole-circuit sweep 15 minutes of one thread a corner.
+   The first runs took 23 to 35 minutes a corner (``signoff sim`` of the sweep
+   bench at all four corners, with other runs sharing the machine). On a 20 ns
+   slice of the same deck, ngspice spent 28.5 s with the logic and 4.9 s with
+   the code bits tied off, so about 85% of the time goes to the 506
+   transistors of the sweep logic, at 56,000 steps of 25 ps and three Newton
+   iterations a step. Three changes were tried on slices of the run: the KLU
+   solver (5% faster), trapezoidal integration with reltol 1e-3 in place of
+   Gear with 1e-4 (no change), and device bypass (no change). None meets the
+   budget, so the item stays open in ``signoff/pending`` with its best figure.

@@ -46,8 +46,11 @@ The top cell `frontend` (circuits/frontend.spice) has the ports below.
 | CODE2, CODE1, CODE0 | output | present ladder code |
 | DONE, MISS | output | acquisition result, held until reset |
 
-RST_N must be held low after power-up until the bias and the offset loop have
-settled. POWERUP_RULE
+RST_N must stay low for at least 5 us after VDD first reaches 90% of its final
+value, so that the bias, the offset loop and the detector have settled before
+the first comparator sample. The `power_up` bench ramps VDD over 10 us with no
+signal and holds the settling time of the post-amplifier output and the
+detector to that figure (row `reset_hold`).
 
 ## 3. Running
 
