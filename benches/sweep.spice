@@ -1,4 +1,4 @@
-sweep
+sweep whole circuit acquiring the in-band code from reset
 * =============================================================================
 * sweep.spice  whole circuit acquiring the in-band code
 * =============================================================================

@@ -15,8 +15,8 @@ XMth    bot    nbias  VSS  VSS  sg13_lv_nmos w=4u   l=8u    ng=1  as=1.36p  ad=1
 * 2 x I_TH x R_TH about mid. The diode is five rectifier devices, so each
 * rectifier device rests near 2.3 uA with its gate at mid.
 XMcd    top    top    VDD  VDD  sg13_lv_pmos w=150u l=0.75u ng=20 as=28.05p ad=25.5p ps=172.5u pd=156.8u ; 20 fingers of the rectifier device
-XRthp   top    mid    VSS  rppd w=1u   l=18.3u                                                          ; R_TH 4.8 kohm, 190 mVpp trip at 200 MHz
-XRthn   mid    bot    VSS  rppd w=1u   l=18.3u
+XRthp   top    mid    VSS  rppd w=1u   l=18.05u                                                         ; R_TH 4.75 kohm, 188 mVpp trip at 200 MHz
+XRthn   mid    bot    VSS  rppd w=1u   l=18.05u
 
 * ----------------------------------------------------------------- input coupling
 XCcp    INP    folp   cap_cmim w=22.4u l=22.4u                                                         ; 0.75 pF, eight times the follower gate

@@ -54,6 +54,29 @@ bench on the schematic.
    The IB sinks gave 13.6 uA into a 1.2 V drain, 40% over the IREF copy. A
    self-biased cascode mirror gives 10.3 uA at tt.
 
+1.9 Noise at the rectifier input
+   With the RSSI low-pass raised to 1.1 GHz for 600 MHz IFs, the estimate from
+   ``.noise`` at the rectifier input was 27.3 mV rms at tt and 32.1 mV at
+   ss_hot against 25 mV. Per-device spectra at ss_hot put 37% of the noise
+   power in the bench source, 24% in the input pair, 12% in the 40 kohm input
+   bias resistors, 12% in the second-stage pair and 10% in the loads. Three
+   attempts were made. The first raised the input bias resistors to 160 kohm
+   (input corner 0.89 MHz), set the first-stage loads to 400 ohm and the gain
+   cell loads to 0.96 kohm, and raised the RSSI low-pass resistor from 0.5 to
+   1.5 kohm. That gave 20.9 to 23.5 mV over the corners, but the 200 MHz trip
+   rose by 4%. The second and third cut R_TH by 2.6% and then 1.4% more to
+   centre the trip window again. The worst corner is now ss_hot at 23.5 mV.
+   Even a noiseless amplifier would leave about 15.8 mV there from the bench
+   source alone.
+
+1.10 Second-cell tail at ss_hot
+   The 400 ohm first-stage loads lower the input common mode of the second
+   cell, and its tail (XM2T) sits at 0.17 V across a saturation voltage of
+   0.26 V at ss_hot, so the cell runs 187 uA a side instead of about 212 uA. No
+   row fails, and the lower gain helps the noise at that corner, but the cell
+   is not biased as designed. A wider second-cell pair or a tail with a lower
+   saturation voltage is left for the layout pass of the post-amplifier.
+
 2. RSSI and Comparator
 ======================
 
@@ -139,12 +162,17 @@ bench on the schematic.
    could read the tables of an earlier run. Each deck deletes its own tables
    before it simulates.
 
-4.3 Unset flip-flops in synthesis
+4.3 Per-device noise totals
+   The ``onoise_total_<device>`` values that ngspice gives in its second noise
+   plot are wrong for the kit's resistors (20.7 V for one rppd). Per-device
+   shares are taken by integrating the spectra of the first noise plot.
+
+4.4 Unset flip-flops in synthesis
    The code register resets to 7, and the kit has reset flip-flops only.
    Yosys left the preset bits unmapped until ``dfflegalize`` turned them into
    reset flip-flops with inverters around them.
 
-4.4 Sweep run time
+4.5 Sweep run time
    The plan gave the whole-circuit sweep 15 minutes of one thread a corner.
    The first runs took 23 to 35 minutes a corner (``signoff sim`` of the sweep
    bench at all four corners, with other runs sharing the machine). On a 20 ns

@@ -41,7 +41,7 @@ covers it. Runs named here are benches of ``signoff/acquisition.toml``.
      - Gain held to 51 to 54 dB, 2 mA input stage, low-pass ahead of the
        rectifier, noiseless trip at 190 mVpp.
      - ``postamp_noise`` (estimate from ``.noise``), row ``rectifier_noise``
-       of 25 mV rms
+       of 25 mV rms at every corner
    * - 3
      - The offset-loop margin falls with the higher gain of ff_cold, to 53
        to 55 deg against 60 deg.

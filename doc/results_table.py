@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# =============================================================================
+# results_table.py  README results table from a sign-off run
+# =============================================================================
+
+import argparse
+import csv
+import pathlib
+import re
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    data = tomllib.loads(config.read_text())
+    found = []
+    for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += rows_of(config.parent.parent / name)
+    return found + data.get("spec", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        if row["min"] == row["max"]:
+            return f"{row['min']:g}{unit}"
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def cell(values):
+    if not values:
+        return "not run"
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--config", default="signoff/acquisition.toml")
+    args = parser.parse_args()
+    measured, source = {}, {}
+    with open(args.values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = re.sub(r"_sample_\d+$", "", record["where"])
+            measured.setdefault((record["row"], corner), []).append(float(record["value"]))
+            source[record["row"]] = record["netlist"]
+    if not measured:
+        sys.exit("results_table: no values")
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for row in rows_of(pathlib.Path(args.config)):
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        cells = [cell(measured.get((row["name"], corner), [])) for corner in CORNERS]
+        print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source.get(row['name'], 'none')} |")
+
+
+if __name__ == "__main__":
+    main()
