@@ -3,13 +3,11 @@
 # =============================================================================
 
 import argparse
-import os
 import pathlib
-import sys
 
 import numpy as np
 
-from measure import loop, settle, waves
+from measure import loop, post, settle, waves
 
 # ---------------------------------------------------------------- bench tables
 CODES       = range(8)
@@ -138,17 +136,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["dac", "ac", "step"])
     args = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit(f"buffer {args.mode}: SIGNOFF_DIR is not set")
-    try:
-        figures, lines = measure(args.mode, folder)
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"buffer {args.mode}: {error}")
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    name = f"buffer {args.mode}"
+    folder = post.run_folder(name)
+    post.publish(name, lambda: measure(args.mode, folder))
 
 
 if __name__ == "__main__":

@@ -4,13 +4,11 @@
 
 import argparse
 import math
-import os
 import pathlib
-import sys
 
 import numpy as np
 
-from measure import loop, settle, waves
+from measure import loop, post, settle, waves
 
 # ---------------------------------------------------------------- bench tables
 AC_TABLE     = "postamp_ac.txt"
@@ -294,17 +292,9 @@ def main(argv=None):
     if len(set(names)) != len(names) or not all(name.isidentifier() for name in names):
         parser.error("figure names must be distinct plain words")
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit(f"postamp {args.mode}: SIGNOFF_DIR is not set")
-    try:
-        figures, lines = measure(args.mode, folder, args.table)
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"postamp {args.mode}: {error}")
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    name = f"postamp {args.mode}"
+    folder = post.run_folder(name)
+    post.publish(name, lambda: measure(args.mode, folder, args.table))
 
 
 if __name__ == "__main__":

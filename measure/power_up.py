@@ -3,13 +3,10 @@
 # =============================================================================
 
 import argparse
-import os
-import pathlib
-import sys
 
 import numpy as np
 
-from measure import settle, waves
+from measure import post, settle, waves
 
 # settling bands
 OUTPUT_BAND_V = 5e-3
@@ -66,15 +63,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default="power_up.txt")
     args = parser.parse_args(argv)
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+    folder = post.run_folder("power_up")
+
+    def compute():
         result, times = figures(waves.read(folder / args.table))
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"power_up: {error}")
-    for name, value in times.items():
-        print(f"{name} settles {value * 1e6:.4g} us after VDD reaches 90 %")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        lines = [f"{name} settles {value * 1e6:.4g} us after VDD reaches 90 %" for name, value in times.items()]
+        return result, lines
+
+    post.publish("power_up", compute)
 
 
 if __name__ == "__main__":

@@ -3,13 +3,10 @@
 # =============================================================================
 
 import argparse
-import os
-import pathlib
-import sys
 
 import numpy as np
 
-from measure import waves
+from measure import post, waves
 
 
 def rising_edges(time, signal, level):
@@ -62,15 +59,14 @@ def main(argv=None):
     parser.add_argument("--table", default="sweep.txt")
     parser.add_argument("--release-ns", type=float, required=True)
     args = parser.parse_args(argv)
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+    folder = post.run_folder("sweep")
+
+    def compute():
         result = figures(waves.read(folder / args.table), args.release_ns * 1e-9)
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"sweep: {error}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    if "stop_us" not in result:
-        print("sweep: DONE never rose after the reset release", file=sys.stderr)
+        lines = [] if "stop_us" in result else ["sweep: DONE never rose after the reset release"]
+        return result, lines
+
+    post.publish("sweep", compute)
 
 
 if __name__ == "__main__":

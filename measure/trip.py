@@ -2,13 +2,12 @@
 # trip.py  RSSI trip amplitude on the two input ramps
 # =============================================================================
 
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from measure import settle, waves
+from measure import post, settle, waves
 
 # ---------------------------------------------------------------- bench tables
 MARKS_TABLE = "trip_marks.txt"
@@ -95,17 +94,15 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("trip: SIGNOFF_DIR is not set")
-    try:
-        figures, errors, lines = measure(folder)
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"trip: {error}")
-    for line in lines:
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    folder = post.run_folder("trip")
+    errors = {}
+
+    def compute():
+        figures, found, lines = measure(folder)
+        errors.update(found)
+        return figures, lines
+
+    post.publish("trip", compute)
     if errors:
         for name, error in errors.items():
             print(f"trip: no {name}, {error}", file=sys.stderr)

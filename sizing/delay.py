@@ -4,7 +4,6 @@
 # =============================================================================
 
 import argparse
-import csv
 import pathlib
 
 import kit
@@ -63,11 +62,7 @@ def main():
             folder = pathlib.Path(args.out) / corner / "runs" / f"delay_{ramp_ns}"
             rows.append({"ramp_ns": ramp_ns, **measure(corner, ramp_ns, folder)})
         path = pathlib.Path(args.out) / corner / "delay.csv"
-        with open(path, "w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-            writer.writeheader()
-            for row in rows:
-                writer.writerow({key: f"{value:.4g}" for key, value in row.items()})
+        kit.write_csv(path, rows, 4)
         print(f"{path}: {len(rows)} ramps")
 
 

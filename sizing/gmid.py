@@ -4,7 +4,6 @@
 # =============================================================================
 
 import argparse
-import csv
 import math
 import pathlib
 
@@ -69,11 +68,7 @@ def main():
                 folder = pathlib.Path(args.out) / corner / "runs" / f"{device}_L{length_um}"
                 rows = table(device, length_um, corner, folder)
                 path = pathlib.Path(args.out) / corner / f"{device}_L{length_um}.csv"
-                with open(path, "w", newline="") as handle:
-                    writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-                    writer.writeheader()
-                    for row in rows:
-                        writer.writerow({key: f"{value:.5g}" for key, value in row.items()})
+                kit.write_csv(path, rows, 5)
                 print(f"{path}: {len(rows)} points")
 
 

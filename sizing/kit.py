@@ -2,6 +2,7 @@
 # kit.py  corners and ngspice runner for the sizing tables
 # =============================================================================
 
+import csv
 import os
 import pathlib
 import shutil
@@ -57,3 +58,11 @@ def read_table(path):
     if not columns or not all(len(values) for values in columns.values()):
         raise ValueError(f"{path}: no data")
     return columns
+
+
+def write_csv(path, rows, digits):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.{digits}g}" for key, value in row.items()})

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from measure import buffer
+from tables import DAMAGES, damage, write_table
 
 VDD = 1.2
 LSB = VDD / 28
@@ -15,21 +16,6 @@ LSB = VDD / 28
 
 def tap(code):
     return VDD * (0.10 + code / 28)
-
-
-def write_table(path, columns):
-    """A table as wrdata writes it, a complex vector as two columns of one name."""
-    names, data = [], []
-    for name, values in columns:
-        values = np.atleast_1d(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    rows = "".join(" " + " ".join(f"{value:.10e}" for value in row) + "\n" for row in np.column_stack(data))
-    path.write_text(" " + " ".join(names) + "\n" + rows)
 
 
 # ---------------------------------------------------------------- ladder and tracking
@@ -209,23 +195,12 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("mode, table", [("dac", "dac_op_code5.txt"), ("ac", "buffer_ac_code0.txt"),
                                          ("step", "buffer_step_tran.txt")])
-@pytest.mark.parametrize("damage", ["missing", "empty", "header only", "garbled", "short row"])
-def test_bad_table_fails_without_figure(tmp_path, monkeypatch, capsys, mode, table, damage):
+@pytest.mark.parametrize("kind", DAMAGES)
+def test_bad_table_fails_without_figure(tmp_path, monkeypatch, capsys, mode, table, kind):
     write_dac(tmp_path, [0.0] * 8)
     write_ac(tmp_path, [2e7] * 8)
     write_step(tmp_path, [10e-9] * 7)
-    path = tmp_path / table
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "header only":
-        path.write_text(lines[0] + "\n")
-    elif damage == "garbled":
-        path.write_text("\n".join([lines[0], lines[1].replace("e", "x"), *lines[2:]]) + "\n")
-    else:
-        path.write_text("\n".join([lines[0], " ".join(lines[1].split()[:-1]), *lines[2:]]) + "\n")
+    damage(tmp_path / table, kind)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stopped:
         buffer.main([mode])

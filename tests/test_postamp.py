@@ -8,21 +8,7 @@ import numpy as np
 import pytest
 
 from measure import postamp
-
-
-def write_table(path, columns):
-    """A table as wrdata writes it, a complex vector as two columns of one name."""
-    names, data = [], []
-    for name, values in columns:
-        values = np.atleast_1d(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    rows = "".join(" " + " ".join(f"{value:.10e}" for value in row) + "\n" for row in np.column_stack(data))
-    path.write_text(" " + " ".join(names) + "\n" + rows)
+from tables import DAMAGES, damage, write_table
 
 
 def sweep(low, high, per_decade):
@@ -377,23 +363,10 @@ TABLES = [("ac", postamp.AC_TABLE), ("ac", postamp.OP_TABLE), ("tran", postamp.T
 
 
 @pytest.mark.parametrize("mode, name", TABLES)
-@pytest.mark.parametrize("damage", ["missing", "empty", "header only", "word", "short row", "not finite"])
-def test_damaged_table_fails(tmp_path, monkeypatch, capsys, mode, name, damage):
+@pytest.mark.parametrize("kind", DAMAGES)
+def test_damaged_table_fails(tmp_path, monkeypatch, capsys, mode, name, kind):
     write_all(tmp_path)
-    path = tmp_path / name
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "header only":
-        path.write_text(lines[0] + "\n")
-    elif damage == "word":
-        path.write_text("\n".join(lines[:-1] + [lines[-1].replace("e", "x", 1)]) + "\n")
-    elif damage == "short row":
-        path.write_text("\n".join(lines[:-1] + [lines[-1][:len(lines[-1]) // 2]]) + "\n")
-    else:
-        path.write_text("\n".join(lines[:-1] + [" ".join(["nan"] * len(lines[-1].split()))]) + "\n")
+    damage(tmp_path / name, kind)
     figures, code = run(tmp_path, monkeypatch, capsys, [mode])
     assert figures is None and code not in (0, None)
 

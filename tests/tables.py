@@ -1,0 +1,43 @@
+# =============================================================================
+# tables.py  wrdata-style tables for the measurement tests
+# =============================================================================
+
+import numpy as np
+
+
+def write_table(path, columns):
+    """A table as wrdata writes it, a complex vector as two columns of one name."""
+    names, data = [], []
+    for name, values in columns:
+        values = np.atleast_1d(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = "".join(" " + " ".join(f"{value:.10e}" for value in row) + "\n" for row in np.column_stack(data))
+    path.write_text(" " + " ".join(names) + "\n" + rows)
+
+
+DAMAGES = ["missing", "empty", "header only", "word", "short row", "not finite"]
+
+
+def damage(path, kind):
+    """Spoil a written table in one of the DAMAGES ways."""
+    lines = path.read_text().splitlines()
+    last = lines[-1]
+    if kind == "missing":
+        path.unlink()
+    elif kind == "empty":
+        path.write_text("")
+    elif kind == "header only":
+        path.write_text(lines[0] + "\n")
+    elif kind == "word":
+        path.write_text("\n".join(lines[:-1] + [last.replace("e", "x", 1)]) + "\n")
+    elif kind == "short row":
+        path.write_text("\n".join(lines[:-1] + [" ".join(last.split()[:-1])]) + "\n")
+    elif kind == "not finite":
+        path.write_text("\n".join(lines[:-1] + [" ".join(["nan"] * len(last.split()))]) + "\n")
+    else:
+        raise ValueError(f"no damage {kind}")
