@@ -82,10 +82,10 @@ covers it. Runs named here are benches of ``signoff/acquisition.toml``.
        before the bias and offset loop have settled, code 4 is judged with
        no tail current and the sweep ends on MISS.
      - serious
-     - The README gives the least time that RST_N must stay low after VDD
-       reaches 90%.
-     - listed in ``signoff/pending`` until a supply-ramp run of the detector
-       path confirms the time
+     - RST_N must stay low for at least 5 us after VDD reaches 90%, as the
+       README states.
+     - ``power_up`` (supply ramp of bias, post-amplifier, RSSI and
+       comparator), row ``reset_hold`` of at most 5 us
 
 2. Cases Without a Fault
 ========================
