@@ -67,7 +67,8 @@ covers it. Runs named here are benches of ``signoff/acquisition.toml``.
        156 CPU-minutes in all.
      - minor
      - Model driven by IF amplitude and frequency, trip run under a minute.
-     - CI run time, recorded in the README
+     - CI run time, recorded in the README; the sweep and trip runs are
+       still over their budgets and listed in ``signoff/pending``
    * - 7
      - Two 500 MHz poles ahead of the rectifier pass only 0.41 at 600 MHz, so
        an in-band 600 MHz IF at the minimum swing of 400 mVpp does not trip
@@ -76,7 +77,8 @@ covers it. Runs named here are benches of ``signoff/acquisition.toml``.
      - RSSI low-pass corner raised so that a 600 MHz IF trips at every
        corner while the 200 MHz trip window holds.
      - ``trip`` prints ``trip600_mvpp``, row ``trip_600mhz`` of at most
-       300 mVpp
+       300 mVpp; the model's 600 MHz placements wait for the model and are
+       listed in ``signoff/pending``
    * - 8
      - No minimum reset time after power-up is given. If RST_N is released
        before the bias and offset loop have settled, code 4 is judged with

@@ -33,7 +33,9 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def cell(values):
+def cell(values, judged=True):
+    if not judged:
+        return "-"
     if not values:
         return "not run"
     low, high = min(values), max(values)
@@ -48,7 +50,7 @@ def main():
     measured, source = {}, {}
     with open(args.values, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = re.sub(r"_sample_\d+$", "", record["where"])
+            corner = re.sub(r"[ _]sample[ _]\d+$", "", record["where"])
             measured.setdefault((record["row"], corner), []).append(float(record["value"]))
             source[record["row"]] = record["netlist"]
     if not measured:
@@ -57,8 +59,9 @@ def main():
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for row in rows_of(pathlib.Path(args.config)):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        cells = [cell(measured.get((row["name"], corner), [])) for corner in CORNERS]
-        print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source.get(row['name'], 'none')} |")
+        judged = row.get("corners", CORNERS)
+        cells = [cell(measured.get((row["name"], corner), []), corner in judged) for corner in CORNERS]
+        print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source.get(row['name'], 'not built')} |")
 
 
 if __name__ == "__main__":

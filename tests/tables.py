@@ -3,6 +3,7 @@
 # =============================================================================
 
 import numpy as np
+import pytest
 
 
 def write_table(path, columns):
@@ -41,3 +42,11 @@ def damage(path, kind):
         path.write_text("\n".join(lines[:-1] + [" ".join(["nan"] * len(last.split()))]) + "\n")
     else:
         raise ValueError(f"no damage {kind}")
+
+
+def fails_without_figures(main, argv, capsys):
+    """A post script that must stop with an error and print no figure."""
+    with pytest.raises(SystemExit) as stopped:
+        main(argv)
+    assert stopped.value.code not in (0, None)
+    assert " = " not in capsys.readouterr().out

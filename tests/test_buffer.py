@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import buffer
-from tables import DAMAGES, damage, write_table
+from tables import DAMAGES, damage, fails_without_figures, write_table
 
 VDD = 1.2
 LSB = VDD / 28
@@ -202,15 +202,9 @@ def test_bad_table_fails_without_figure(tmp_path, monkeypatch, capsys, mode, tab
     write_step(tmp_path, [10e-9] * 7)
     damage(tmp_path / table, kind)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stopped:
-        buffer.main([mode])
-    assert stopped.value.code not in (0, None)
-    assert " = " not in capsys.readouterr().out
+    fails_without_figures(buffer.main, [mode], capsys)
 
 
 def test_unset_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SystemExit) as stopped:
-        buffer.main(["ac"])
-    assert stopped.value.code not in (0, None)
-    assert " = " not in capsys.readouterr().out
+    fails_without_figures(buffer.main, ["ac"], capsys)

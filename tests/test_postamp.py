@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import postamp
-from tables import DAMAGES, damage, write_table
+from tables import DAMAGES, damage, fails_without_figures, write_table
 
 
 def sweep(low, high, per_decade):
@@ -389,7 +389,4 @@ def test_missing_vector_fails(tmp_path, monkeypatch, capsys, mode, table, vector
 
 def test_unset_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SystemExit) as stop:
-        postamp.main(["loop"])
-    assert stop.value.code not in (0, None)
-    assert " = " not in capsys.readouterr().out
+    fails_without_figures(postamp.main, ["loop"], capsys)

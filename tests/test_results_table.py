@@ -1,0 +1,67 @@
+# =============================================================================
+# test_results_table.py  README results table on a small values file
+# =============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "doc" / "results_table.py"
+CASE = ROOT / "tests" / "cases" / "values_small.csv"
+
+
+def table(values):
+    run = subprocess.run([sys.executable, str(SCRIPT), str(values)], cwd=ROOT,
+                         capture_output=True, text=True)
+    return run.returncode, run.stdout
+
+
+def row(text, name):
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] == name:
+            return cells
+    raise AssertionError(f"no row {name}")
+
+
+def test_values_land_in_their_corner():
+    code, text = table(CASE)
+    assert code == 0
+    gain = row(text, "postamp_gain")
+    assert gain[2:4] == ["51.5", "50.5"]
+    assert gain[4:6] == ["not run", "not run"]
+
+
+def test_samples_give_their_range_in_either_order():
+    # tt lists the high sample first and ss_hot the low one first.
+    code, text = table(CASE)
+    trip = row(text, "trip_level")
+    assert trip[2] == "170 to 210"
+    assert trip[3] == "160 to 200"
+
+
+def test_typical_only_row_is_not_judged_elsewhere():
+    code, text = table(CASE)
+    power = row(text, "power")
+    assert power[2] == "5.5"
+    assert power[3:6] == ["-", "-", "-"]
+
+
+def test_row_without_values_is_not_built():
+    code, text = table(CASE)
+    assert row(text, "logic_reset")[-1] == "not built"
+
+
+@pytest.mark.parametrize("content", ["", "row,where,value,unit,netlist\n",
+                                     "row,where,value,unit,netlist\npower,tt,five,mW,schematic\n"])
+def test_empty_or_garbled_values_fail(tmp_path, content):
+    values = tmp_path / "values.csv"
+    values.write_text(content)
+    assert table(values)[0] != 0
+
+
+def test_missing_values_fail(tmp_path):
+    assert table(tmp_path / "absent.csv")[0] != 0
