@@ -115,6 +115,18 @@ bench on the schematic.
    At ss_cold the comparator tail ran out of headroom with ENV at 0.47 V on
    1.08 V. ENV now rests at 0.28 V and the input pair is wider.
 
+2.8 Low-pass corner for an IF at the top of the band
+   The plan put two 500 MHz poles ahead of the rectifier. By hand they pass
+   0.86 at 200 MHz and 0.41 at 600 MHz, so a 600 MHz IF at the minimum
+   post-amplifier swing would not reach the 200 MHz trip and the sweep would
+   run on to MISS; the trip bench drove only 200 MHz, so no row showed it.
+   This was worked by hand and not simulated with 500 MHz poles, because the
+   first cut was built with the pair of poles near 1.1 GHz. The trip bench now
+   also ramps a 600 MHz IF, and its own row ``trip_600mhz`` (at most 300 mVpp,
+   under the 324 mVpp minimum swing) gave 211 to 272 mVpp over ten samples at
+   each corner in the CI run of 2026-12-20. R2 was later raised from 0.5 to
+   1.5 kohm for noise (note 1.9), with the 600 MHz trip still under 300 mVpp.
+
 3. Ladder and Buffer
 ====================
 
