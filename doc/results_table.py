@@ -47,17 +47,22 @@ def main():
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--config", default="signoff/acquisition.toml")
     args = parser.parse_args()
+    rows = rows_of(pathlib.Path(args.config))
+    names = {row["name"] for row in rows}
     measured, source = {}, {}
     with open(args.values, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = re.sub(r"[ _]sample[ _]\d+$", "", record["where"])
+            # signoff writes a mismatch sample's place as "tt sample 3"
+            corner = re.sub(r" sample \d+$", "", record["where"])
+            if record["row"] not in names or corner not in CORNERS:
+                sys.exit(f"results_table: unknown row or corner in {record}")
             measured.setdefault((record["row"], corner), []).append(float(record["value"]))
             source[record["row"]] = record["netlist"]
     if not measured:
         sys.exit("results_table: no values")
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
-    for row in rows_of(pathlib.Path(args.config)):
+    for row in rows:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         judged = row.get("corners", CORNERS)
         cells = [cell(measured.get((row["name"], corner), []), corner in judged) for corner in CORNERS]

@@ -56,8 +56,11 @@ def test_row_without_values_is_not_built():
 
 
 @pytest.mark.parametrize("content", ["", "row,where,value,unit,netlist\n",
-                                     "row,where,value,unit,netlist\npower,tt,five,mW,schematic\n"])
-def test_empty_or_garbled_values_fail(tmp_path, content):
+                                     "row,where,value,unit,netlist\npower,tt,five,mW,schematic\n",
+                                     "row,where,value,unit,netlist\npower,typical,5.5,mW,schematic\n",
+                                     "row,where,value,unit,netlist\ntrip_level,tt sampel 1,190,mVpp,schematic\n",
+                                     "row,where,value,unit,netlist\npowr,tt,5.5,mW,schematic\n"])
+def test_empty_garbled_or_unknown_values_fail(tmp_path, content):
     values = tmp_path / "values.csv"
     values.write_text(content)
     assert table(values)[0] != 0

@@ -83,8 +83,10 @@ to 82 s against a budget of one minute. Both budgets are open in
 The plot (`doc/plots/plot_sweep.py`, from the tt sweep folder of the same run)
 shows the code stepping down from 7 every 250 ns, the buffer output following
 the ladder, the envelope rising above its replica once the IF enters the band
-at code 4, and DONE at the next sample. The short dip of CODE at 0.58 us is
-the skew between the code bits as 6 changes to 5.
+at code 4, and DONE at the next sample. The needle in CODE at 0.58 us is
+the plot reading the bits at half the supply: as 6 changes to 5, CODE1 falls
+while CODE0 rises, and for about 30 ps near their crossing both are
+below 0.6 V.
 
 ## 2. Ports
 
