@@ -7,8 +7,13 @@ Design Notes
 ============
 
 Each note below is a failure met while designing the first cut, with its cause
-and the fix that was kept. Figures are from ``signoff sim`` runs of the named
-bench on the schematic.
+and the fix that was kept. Figures are from ``signoff sim`` runs on the
+schematic made while designing, of the benches of the note's section (section
+1: ``postamp_ac``, ``postamp_loop``, ``postamp_noise`` and ``bias_start``;
+section 2: ``trip``; section 3: ``dac_dc``, ``buffer_ac`` and
+``buffer_step``; section 4 names its own), at tt unless the note names another
+corner or supply. Those run folders were not kept. The figures of the finished
+first cut are in the README, from the CI run of 2026-12-20.
 
 1. Post-Amplifier and Bias
 ==========================
@@ -195,3 +200,10 @@ bench on the schematic.
    solver (5% faster), trapezoidal integration with reltol 1e-3 in place of
    Gear with 1e-4 (no change), and device bypass (no change). None meets the
    budget, so the item stays open in ``signoff/pending`` with its best figure.
+
+4.6 Sample rows in the results table
+   The README table writer looked for mismatch samples named
+   ``tt_sample_1``, as the run folders are named, but the values file of a
+   sign-off run gives ``tt sample 1``, so ``trip_level`` and ``trip_600mhz``
+   came out as not run. The writer now reads the form of the values file and
+   stops on any row or place that it does not know, and its tests hold both.
