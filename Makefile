@@ -9,9 +9,9 @@ PYTHON    ?= python3
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml %.benches.toml,$(CONFIGS))
 
-.PHONY: all logic sizing test sweep signoff check crossed clean
+.PHONY: all logic model sizing test sweep signoff check crossed clean
 
-all: logic
+all: logic model
 
 # ---------------------------------------------------------------- logic
 logic: build/logic/sweep_logic.spice
@@ -25,6 +25,18 @@ build/logic/sweep_logic.json: rtl/sweep_logic.sv flow/synth.ys build/logic/typ.l
 
 build/logic/sweep_logic.spice: build/logic/sweep_logic.json flow/netlist_spice.py
 	$(PYTHON) flow/netlist_spice.py $< $(CELLS)/spice/sg13g2_stdcell.spice $@
+
+# ---------------------------------------------------------------- model
+# The Verilog-A front end for ngspice, and the sweep logic for d_cosim.
+model: build/model/frontend.osdi build/model/sweep_logic.vvp
+
+build/model/frontend.osdi: model/frontend.va
+	mkdir -p $(@D)
+	openvaf -o $@ $<
+
+build/model/sweep_logic.vvp: rtl/sweep_logic.sv model/timescale.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ model/timescale.sv rtl/sweep_logic.sv
 
 # ---------------------------------------------------------------- sizing tables
 sizing:
@@ -48,13 +60,13 @@ test:
 sweep: logic
 	signoff sim signoff/acquisition.toml sweep --corner tt
 
-signoff: logic extracted
+signoff: logic model extracted
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-check: logic sizing extracted test signoff
+check: logic model sizing extracted test signoff
 
 # ---------------------------------------------------------------- crossed corners
 # Too long for CI. Every failure is kept in the record, so the run's verdict

@@ -342,6 +342,26 @@ README, from its CI run.
    tt and 21.8 at ss_cold, two at a time on a shared machine, so the budget
    of 12 minutes is still missed at ss_cold.
 
+4.8 Trip run time
+   A trip sample took 67 to 82 s of CPU against 40 s, because both ramps ran
+   in one 3.1 us transient at the 80 ps step that the 600 MHz ramp needs.
+   Each ramp is now a transient of its own, the 200 MHz one at 200 ps, with
+   a shorter lead and ends, KLU and a reltol of 1e-3. With two runs at once
+   the old bench took 72 to 84 s at tt and 104 to 106 s at ff_cold, and the
+   new bench 36 s and 60 s, both trips within 0.8 mVpp on the same samples.
+   A 100 ps step moved the 600 MHz trip by 2.2 mVpp and trapezoidal
+   integration at 100 ps by 3.5 mVpp, so both were dropped. The budget is
+   met at tt and not at ff_cold, and stays open in ``signoff/pending``.
+
+4.9 Seeded-noise run time
+   The first ``noise_trip`` bench took 511 s of CPU at tt. Each held value
+   of trrandom is a breakpoint, so the steps averaged 25 ps where 62.5 ps was
+   asked, over 116,000 points. The noise now starts after the noiseless ramp
+   through the source's delay, the hold is 250 ps, and both ramps share one
+   transient, which took 181 s at tt on the schematic post-amplifier. The
+   ``.noise`` spectra show that any hold from 125 to 250 ps gives about 5%
+   less rms than ``.noise``, and the runs give 0.95 to 0.96.
+
 5. Layout of the Post-Amplifier
 ===============================
 
@@ -419,23 +439,3 @@ drawing. Those run folders were not kept.
    same circuit. The merged netlist gives
    the same gain and bandwidth as Magic's at tt and ss_cold (52.09 dB,
    707.3 MHz and 52.97 dB, 621.0 MHz), with 67 transistors.
-
-4.8 Trip run time
-   A trip sample took 67 to 82 s of CPU against 40 s, because both ramps ran
-   in one 3.1 us transient at the 80 ps step that the 600 MHz ramp needs.
-   Each ramp is now a transient of its own, the 200 MHz one at 200 ps, with
-   a shorter lead and ends, KLU and a reltol of 1e-3. With two runs at once
-   the old bench took 72 to 84 s at tt and 104 to 106 s at ff_cold, and the
-   new bench 36 s and 60 s, both trips within 0.8 mVpp on the same samples.
-   A 100 ps step moved the 600 MHz trip by 2.2 mVpp and trapezoidal
-   integration at 100 ps by 3.5 mVpp, so both were dropped. The budget is
-   met at tt and not at ff_cold, and stays open in ``signoff/pending``.
-
-4.9 Seeded-noise run time
-   The first ``noise_trip`` bench took 511 s of CPU at tt. Each held value
-   of trrandom is a breakpoint, so the steps averaged 25 ps where 62.5 ps was
-   asked, over 116,000 points. The noise now starts after the noiseless ramp
-   through the source's delay, the hold is 250 ps, and both ramps share one
-   transient, which took 181 s at tt on the schematic post-amplifier. The
-   ``.noise`` spectra show that any hold from 125 to 250 ps gives about 5%
-   less rms than ``.noise``, and the runs give 0.95 to 0.96.

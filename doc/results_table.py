@@ -11,6 +11,35 @@ import re
 import sys
 import tomllib
 
+# ---------------------------------------------------------------- netlists
+# signoff labels a row "schematic" whenever its bench holds a schematic cell,
+# so the table names what each bench really simulates.
+NETLIST = {
+    "postamp_ac":    "extracted",
+    "postamp_tran":  "extracted",
+    "postamp_loop":  "extracted",
+    "postamp_noise": "extracted",
+    "sweep":         "transistors, post-amplifier extracted",
+    "power_up":      "transistors, post-amplifier extracted",
+    "noise_trip":    "transistors, post-amplifier extracted",
+    "bias_start":    "schematic",
+    "bias_loop":     "schematic",
+    "trip":          "schematic",
+    "dac_dc":        "schematic",
+    "buffer_ac":     "schematic",
+    "buffer_step":   "schematic",
+    "model":         "model, fitted to the extracted post-amplifier",
+    "logic":         "RTL with the model",
+    "logic_reset":   "gate netlist",
+    "flow":          "routed logic",
+}
+
+
+def netlist_of(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in NETLIST:
+        sys.exit(f"results_table: no netlist known for bench {bench}")
+    return NETLIST[bench]
 
 
 def entries_of(config, key):
@@ -51,13 +80,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--config", default="signoff/acquisition.toml")
+    parser.add_argument("--format", choices=["markdown", "rst"], default="markdown")
     args = parser.parse_args()
     rows = entries_of(pathlib.Path(args.config), "spec")
     corners = [corner["name"] for corner in entries_of(pathlib.Path(args.config), "corner")]
     if not corners:
         sys.exit(f"results_table: {args.config} has no corners")
     names = {row["name"] for row in rows}
-    measured, source = {}, {}
+    measured = {}
     with open(args.values, newline="") as handle:
         for record in csv.DictReader(handle):
             # signoff writes a mismatch sample's place as "tt sample 3"
@@ -65,16 +95,27 @@ def main():
             if record["row"] not in names or corner not in corners:
                 sys.exit(f"results_table: unknown row or corner in {record}")
             measured.setdefault((record["row"], corner), []).append(float(record["value"]))
-            source[record["row"]] = record["netlist"]
     if not measured:
         sys.exit("results_table: no values")
-    print("| Row | Limit | " + " | ".join(corners) + " | Netlist |")
-    print("|---|---|" + "---|" * len(corners) + "---|")
+    lines = [["Row", "Limit", *corners, "Netlist"]]
     for row in rows:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         judged = row.get("corners", corners)
         cells = [cell(row, measured.get((row["name"], corner), []), corner in judged) for corner in corners]
-        print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source.get(row['name'], 'not built')} |")
+        built = any(key[0] == row["name"] for key in measured)
+        lines.append([name, limit_text(row), *cells, netlist_of(row) if built else "not built"])
+
+    if args.format == "rst":
+        print(".. list-table::")
+        print("   :header-rows: 1")
+        print()
+        for line in lines:
+            print("   * - " + "\n     - ".join(line))
+    else:
+        print("| " + " | ".join(lines[0]) + " |")
+        print("|---" * len(lines[0]) + "|")
+        for line in lines[1:]:
+            print("| " + " | ".join(line) + " |")
 
 
 if __name__ == "__main__":

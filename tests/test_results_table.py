@@ -89,3 +89,23 @@ def test_empty_garbled_or_unknown_values_fail(tmp_path, content):
 
 def test_missing_values_fail(tmp_path):
     assert table(tmp_path / "absent.csv")[0] != 0
+
+
+def test_netlist_follows_the_bench():
+    code, text = table(CASE)
+    assert row(text, "postamp_gain")[-1] == "extracted"
+    assert row(text, "trip_level")[-1] == "schematic"
+    assert row(text, "power")[-1] == "transistors, post-amplifier extracted"
+
+
+def test_rst_table_holds_the_same_cells():
+    code, text = table(CASE, "--format", "rst")
+    assert code == 0
+    assert text.startswith(".. list-table::")
+    assert "   * - trip_level\n     - 150 to 220 mVpp\n     - 170 to 210\n     - 160 to 200\n" in text
+
+
+def test_row_of_an_unknown_bench_fails(tmp_path):
+    config = tmp_path / "unknown.toml"
+    config.write_text((CASES / "crossed_small.toml").read_text().replace("postamp_ac.gain_db", "postamp_dc.gain_db"))
+    assert table(CASES / "values_crossed.csv", "--config", str(config))[0] != 0

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# =============================================================================
+# plot_datasheet.py  datasheet curves from one sign-off run
+# =============================================================================
+
+import argparse
+import csv
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from measure import waves  # noqa: E402
+from measure.postamp import level_db, phasor, real  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+
+
+# ---------------------------------------------------------------- gain against frequency
+
+def plot_gain(spec, output):
+    figure, axis = plt.subplots(figsize=(6.5, 3.8))
+    for corner in CORNERS:
+        table = waves.read(spec / "postamp_ac" / corner / "postamp_ac.txt")
+        frequency = real(table, "frequency")
+        level = level_db(phasor(table, "v(outp)") - phasor(table, "v(outn)"))
+        axis.semilogx(frequency, level, color=COLOURS[corner], label=corner)
+    axis.axhline(50, color="gray", linestyle=":", linewidth=1)
+    axis.axvline(600e6, color="gray", linestyle=":", linewidth=1)
+    axis.set_xlim(1e5, 1e10)
+    axis.set_ylim(0, 60)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+# ---------------------------------------------------------------- trip over mismatch
+
+def sampled(values, row):
+    found = {}
+    with open(values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] != row:
+                continue
+            corner = re.sub(r" sample \d+$", "", record["where"])
+            found.setdefault(corner, []).append(float(record["value"]))
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise ValueError(f"{row} has no values at {', '.join(missing)}")
+    return found
+
+
+def plot_trip(spec, output):
+    figure, axis = plt.subplots(figsize=(6.5, 3.5))
+    for row, marker, label in (("trip_level", "o", "200 MHz"), ("trip_600mhz", "s", "600 MHz")):
+        found = sampled(spec / "values.csv", row)
+        for index, corner in enumerate(CORNERS):
+            trips = found[corner]
+            offset = -0.12 if row == "trip_level" else 0.12
+            axis.plot(np.full(len(trips), index + offset), trips, marker, color=COLOURS[corner],
+                      markerfacecolor="none" if row == "trip_600mhz" else COLOURS[corner],
+                      label=label if index == 0 else None)
+    axis.axhspan(150, 220, color="gray", alpha=0.15)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("trip (mVpp at the post-amplifier output)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", help="build/signoff/acquisition of a sign-off run")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    args = parser.parse_args()
+    spec = pathlib.Path(args.run) / "spec"
+    out = pathlib.Path(args.out)
+    plot_gain(spec, out / "gain_corners.png")
+    plot_trip(spec, out / "trip_samples.png")
+
+
+if __name__ == "__main__":
+    main()
