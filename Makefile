@@ -20,7 +20,7 @@ build/logic/typ.lib: $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(@D)
 	cp $< $@
 
-build/logic/sweep_logic.json: rtl/sweep_logic.sv flow/synth.ys build/logic/typ.lib
+build/logic/sweep_logic.json build/logic/sweep_logic.v &: rtl/sweep_logic.sv flow/synth.ys build/logic/typ.lib
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log flow/synth.ys
 
 build/logic/sweep_logic.spice: build/logic/sweep_logic.json flow/netlist_spice.py
