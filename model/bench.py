@@ -261,15 +261,18 @@ def misplaced(results, no_band):
     return count
 
 
-def stop_time(results):
-    """Latest DONE after the release over the placements, in seconds."""
-    late = [key for key, result in results.items() if result["done_s"] is None]
-    if late:
-        names = ", ".join(f"code {kin} at {band * 1e3:.0f} MHz" for band, kin in sorted(late))
-        raise ValueError(f"no DONE for {names}")
+def stop_time(results, run_s=decks.SWEEP_RUN_S):
+    """Latest DONE after the release over the placements, in seconds, and the placements without one.
+
+    A placement with no DONE is given the run's end, a lower bound of its stop
+    time that already lies beyond the limit.
+    """
     if not results:
         raise ValueError("no placements")
-    return max(result["done_s"] for result in results.values())
+    late = sorted(key for key, result in results.items() if result["done_s"] is None)
+    times = [run_s - RELEASE_MID_S if result["done_s"] is None else result["done_s"]
+             for result in results.values()]
+    return max(times), late
 
 
 def write_trace(path, table, vdd):
@@ -466,27 +469,25 @@ def run(folder):
         "model_tcmp_ns":      parameters["t_cmp"] * 1e9,
     }
     # Every in-band placement counts, the 600 MHz ones as well.
-    try:
-        figures["stop_us"] = stop_time(results) * 1e6
-        error = None
-    except ValueError as failure:
-        error = str(failure)
-    return figures, lines, error
+    latest, late = stop_time(results)
+    figures["stop_us"] = latest * 1e6
+    if late:
+        names = ", ".join(f"code {kin} at {band * 1e3:.0f} MHz" for band, kin in late)
+        lines.append(f"no DONE within the run for {names}; stop_us is the run's end, a lower bound")
+    return figures, lines
 
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m model.bench").parse_args(argv)
     folder = post.run_folder("model")
     try:
-        figures, lines, error = run(folder)
+        figures, lines = run(folder)
     except (BenchError, OSError, ValueError, KeyError) as failure:
         sys.exit(f"model: {failure}")
     for line in lines:
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if error:
-        sys.exit(f"model: {error}")
 
 
 if __name__ == "__main__":

@@ -338,13 +338,19 @@ def test_misplaced_counts_each_fault():
 @pytest.mark.parametrize("order", [(1.03e-6, 2.03e-6), (2.03e-6, 1.03e-6)])
 def test_stop_time_takes_latest(order):
     results = {(0.3, 4): result(4, order[0]), (0.6, 0): result(0, order[1]), (0.3, 7): result(7, 0.28e-6)}
-    assert bench.stop_time(results) == pytest.approx(2.03e-6)
+    assert bench.stop_time(results) == (pytest.approx(2.03e-6), [])
 
 
-def test_stop_time_refuses_missing_done():
+def test_missing_done_gives_the_run_end():
     results = {(0.3, 4): result(4, 1.03e-6), (0.6, 0): result(0, None)}
-    with pytest.raises(ValueError, match="code 0 at 600 MHz"):
-        bench.stop_time(results)
+    latest, late = bench.stop_time(results, run_s=2.4e-6)
+    assert latest == pytest.approx(2.4e-6 - 50.1e-9)
+    assert late == [(0.6, 0)]
+
+
+def test_stop_time_refuses_no_placements():
+    with pytest.raises(ValueError):
+        bench.stop_time({})
 
 
 def test_trace_file(tmp_path):
