@@ -439,3 +439,70 @@ drawing. Those run folders were not kept.
    same circuit. The merged netlist gives
    the same gain and bandwidth as Magic's at tt and ss_cold (52.09 dB,
    707.3 MHz and 52.97 dB, 621.0 MHz), with 67 transistors.
+
+6. Model, Logic and Flow
+========================
+
+Figures in this section come from ``signoff sim`` runs of ``model``,
+``logic``, ``logic_reset`` and ``flow`` made while building them, at tt
+unless the note names another corner. Those run folders were not kept.
+
+6.1 Loading the compiled model
+   The model's decks first loaded ``frontend.osdi`` from a ``.spiceinit`` in
+   the run folder, which replaced the one through which the sign-off supplies
+   the kit's own compiled models, and the rppd resistors were then unknown.
+   The decks now load the model with ``pre_osdi`` in their control section.
+
+6.2 Logic outputs at the operating point
+   Icarus takes no part in the operating point under ``d_cosim``, so the
+   code lines start at 0 V and the asynchronous reset shows only at the
+   first clock edge, 15.7 ns into the run. VCTRL then started at code 0,
+   slewed through the band towards code 7, and the comparator fired at
+   50 ns. The model's sweep deck holds the code lines at code 7 while RST_N
+   is low, as the transistor logic does, and the logic bench judges code 7
+   during the first reset only from the first clock edge. Power-up with an
+   unknown state is the subject of ``logic_reset``, on the mapped gates.
+
+6.3 Output delay of the co-simulation
+   Every logic output crosses half the supply about 2.1 ns after the clock
+   or RST_N edge that caused it, the bridges' default delays included. The
+   logic bench closes each window of the timing table 3 ns after its "plus
+   up to one clock period", and the latest DONE over eight release phases
+   came 32.9 ns after its nominal time against 34.25 ns.
+
+6.4 A hung simulation on a bad logic file
+   With an unreadable ``.vvp``, ngspice either hung or ran on without the
+   logic, printing only a warning. Both the logic bench and the model bench
+   stop a run after a fixed time and treat any error line in its log as a
+   failed simulation. Warnings are not failures in the model bench, because
+   the extracted post-amplifier's operating point prints "singular matrix"
+   at ss_cold before gmin stepping converges.
+
+6.5 Comparator kickback in the characterisation
+   The comparator pulls ENV down by 3.5 to 4 mV when it switches, so the
+   level of an amplitude staircase at which it switches reads low, and the
+   detector's law looked irregular. That level is left out of the fit, and
+   the trip is placed between it and the level below. ENVREF also moves by
+   about 1 mV with the signal, so each level takes the replica from its own
+   window and not from the operating point.
+
+6.6 Number of poles in the model
+   Fitted from the low-frequency gain and the -3 dB point alone, one to three
+   equal poles put the model 4 to 8 dB above the extracted post-amplifier at
+   1.8 GHz, where the code above the in-band one sits. Six poles leave
+   1.4 dB there, and 0.09 to 0.23 dB at 500 MHz over the four corners, so
+   the model takes six.
+
+6.7 KLU in the model's sweeps
+   ``option klu`` made a model sweep run 3.5 times slower (20.5 s against
+   5.7 s) and changed nothing in the trip deck, so no deck of the model uses
+   it.
+
+6.8 A placement without DONE
+   The first cut of the model bench stopped with an error when a placement
+   had no DONE, so the post-amplifier fault (a tenth of the output tail)
+   voided the run instead of counting its placements. A placement without
+   DONE now counts as misplaced, and ``stop_us`` takes the run's end, a
+   lower bound that already lies beyond the limit. Under that fault the
+   model's gain fell to 36.1 dB and its swing to 145 mVpp, and all sixteen
+   in-band placements ended with MISS.

@@ -80,6 +80,44 @@ def plot_trip(spec, output):
     figure.savefig(output, dpi=80)
 
 
+# ---------------------------------------------------------------- model over every placement
+
+def read_trace(path):
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["time_ns", "code", "done", "vctrl_v"]:
+        raise ValueError(f"{path} has an unknown header")
+    values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    if values.ndim != 2 or values.shape[1] != 4 or len(values) < 2:
+        raise ValueError(f"{path} holds no trace")
+    return values
+
+
+def plot_model(spec, output, corner="tt"):
+    folder = spec / "model" / corner
+    figure, (codes, vctrl) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 5))
+    colours = plt.get_cmap("viridis")
+    cases = [(f"300mhz_code{kin}", kin, "-") for kin in range(8)] + [("300mhz_none", None, ":")]
+    for name, kin, style in cases:
+        trace = read_trace(folder / f"model_sweep_{name}_trace.txt")
+        colour = "gray" if kin is None else colours(kin / 8)
+        label = "none in band" if kin is None else f"code {kin}"
+        time_us = trace[:, 0] / 1e3
+        codes.plot(time_us, trace[:, 1] + (0 if kin is None else 0.04 * (kin - 3.5)), style, color=colour, label=label)
+        vctrl.plot(time_us, trace[:, 3] * 1e3, style, color=colour)
+        held = np.flatnonzero(trace[:, 2] > 0.5)
+        if len(held):
+            codes.plot(time_us[held[0]], trace[held[0], 1], "o", color=colour)
+    codes.set_ylabel("CODE")
+    codes.set_yticks(range(8))
+    codes.legend(fontsize=7, ncol=3, loc="upper right")
+    vctrl.set_ylabel("VCTRL (mV)")
+    vctrl.set_xlabel("time (us)")
+    for axis in (codes, vctrl):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="build/signoff/acquisition of a sign-off run")
@@ -89,6 +127,7 @@ def main():
     out = pathlib.Path(args.out)
     plot_gain(spec, out / "gain_corners.png")
     plot_trip(spec, out / "trip_samples.png")
+    plot_model(spec, out / "model_sweep_tt.png")
 
 
 if __name__ == "__main__":
