@@ -448,10 +448,12 @@ Figures in this section come from ``signoff sim`` runs of ``model``,
 unless the note names another corner. Those run folders were not kept.
 
 6.1 Loading the compiled model
-   The model's decks first loaded ``frontend.osdi`` from a ``.spiceinit`` in
-   the run folder, which replaced the one through which the sign-off supplies
-   the kit's own compiled models, and the rppd resistors were then unknown.
-   The decks now load the model with ``pre_osdi`` in their control section.
+   The sign-off supplies the kit's compiled device models through
+   ``SPICE_USERINIT_DIR``, so a deck of the model bench run by hand without
+   it stops with "Unable to find definition of model" at the first rppd. A
+   ``.spiceinit`` in the run folder would stand in the way of the kit's own,
+   so the decks load ``frontend.osdi`` with ``pre_osdi`` in their control
+   section and write none.
 
 6.2 Logic outputs at the operating point
    Icarus takes no part in the operating point under ``d_cosim``, so the
