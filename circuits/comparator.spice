@@ -10,24 +10,27 @@ XMtail tail   IB     VDD  VDD  sg13_lv_pmos w=32u  l=2u    ng=4 as=8.16p ad=5.44
 
 * ----------------------------------------------------------------- input pair
 * Bodies sit on the tail for headroom at the 0.3 V input common mode.
-XMinp  left   INP    tail tail sg13_lv_pmos w=40u  l=0.5u  ng=4 as=10.2p ad=6.8p  ps=62.04u pd=41.36u ; 20 um2, gm/ID 14
-XMinn  right  INN    tail tail sg13_lv_pmos w=40u  l=0.5u  ng=4 as=10.2p ad=6.8p  ps=62.04u pd=41.36u
+XMinp  left   INP    tail tail sg13_lv_pmos w=56u  l=0.36u ng=8 as=11.9p ad=9.52p ps=73.4u  pd=58.72u ; 20 um2, gm/ID 17
+XMinn  right  INN    tail tail sg13_lv_pmos w=56u  l=0.36u ng=8 as=11.9p ad=9.52p ps=73.4u  pd=58.72u
 
 * ----------------------------------------------------------------- hysteresis load
-* The cross-coupled pair is 1.15 times the diodes, which gives about 5 mV of
+* The cross-coupled pair is 1.175 times the diodes, which gives about 10 mV of
 * hysteresis at the input. The switching points move steeply with this ratio.
-XMdl   left   left   VSS  VSS  sg13_lv_nmos w=16u  l=1u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; gm/ID 9, 16 um2, sets most of the offset
+XMdl   left   left   VSS  VSS  sg13_lv_nmos w=16u  l=1u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; gm/ID 13, 16 um2, sets most of the offset
 XMdr   right  right  VSS  VSS  sg13_lv_nmos w=16u  l=1u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMxl   left   right  VSS  VSS  sg13_lv_nmos w=18.4u l=1u   ng=2 as=6.26p ad=3.5p  ps=38.16u pd=19.16u
-XMxr   right  left   VSS  VSS  sg13_lv_nmos w=18.4u l=1u   ng=2 as=6.26p ad=3.5p  ps=38.16u pd=19.16u
+XMxl   left   right  VSS  VSS  sg13_lv_nmos w=18.8u l=1u   ng=2 as=6.39p ad=3.57p ps=38.96u pd=19.56u
+XMxr   right  left   VSS  VSS  sg13_lv_nmos w=18.8u l=1u   ng=2 as=6.39p ad=3.57p ps=38.96u pd=19.56u
 
 * ----------------------------------------------------------------- second stage
 * With the first stage settled one branch is off, so this stage draws
 * current on one side only.
-XMsl   mirror left   VSS  VSS  sg13_lv_nmos w=8u   l=1u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; half of the diode load
-XMsr   stage2 right  VSS  VSS  sg13_lv_nmos w=8u   l=1u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMpm   mirror mirror VDD  VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMps   stage2 mirror VDD  VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* The devices are kept small, because their gates load left and right,
+* where most of the delay is set. Their offset is divided by the gain of the
+* latched first stage.
+XMsl   mirror left   VSS  VSS  sg13_lv_nmos w=3u   l=0.5u  ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u  ; a fifth of the diode current
+XMsr   stage2 right  VSS  VSS  sg13_lv_nmos w=3u   l=0.5u  ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
+XMpm   mirror mirror VDD  VDD  sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u  pd=3.68u
+XMps   stage2 mirror VDD  VDD  sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u  pd=3.68u
 
 * ----------------------------------------------------------------- output inverter
 XMon   OUT    stage2 VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u

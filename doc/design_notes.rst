@@ -234,6 +234,23 @@ README, from its CI run.
    at, against about 5% in the plan's estimate. The comparator did not trip
    in 2 us of noise alone at any corner.
 
+2.11 Comparator delay after the larger loads
+   With its loads at four times their area (note 2.9), the comparator took
+   11.07 ns at tt for a step from 10 mV below its lower switching point to
+   10 mV above its upper one, against 10 ns in the plan (``model``). The
+   off-side node must climb about 0.25 V across some 300 fF of L 1 um gates,
+   driven only by the input pair's gm times the overdrive. Smaller
+   second-stage devices alone gave 10.1 to 12.6 ns, a tail of 90 to 100 uA
+   gave 9.6 to 10.3 ns but broke the 0.1 mA budget, and a wider input pair
+   at 0.25 um halved the hysteresis. The input pair now runs at gm/ID 17
+   (56/0.36 um, the same 20 um2), the cross-coupled ratio is 1.175 to keep
+   10.4 mV of hysteresis, and the second stage (3/0.5 um) and its mirror
+   (1.5/0.25 um) take less of the first stage's load. The delay is
+   9.11 ns at tt (11.89 ss_hot, 9.59 ss_cold, 7.20 ff_cold), the current
+   96 uA at rest with the 10 uA reference diode, and the trip sigma 5.0,
+   6.4, 4.7 and 4.9 mVpp at tt, ss_hot, ss_cold and ff_cold (``trip``, ten
+   samples).
+
 3. Ladder and Buffer
 ====================
 
