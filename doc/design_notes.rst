@@ -240,7 +240,7 @@ README, from its CI run.
    10 mV above its upper one, against 10 ns in the plan (``model``). The
    off-side node must climb about 0.25 V across some 300 fF of L 1 um gates,
    driven only by the input pair's gm times the overdrive. Smaller
-   second-stage devices alone gave 10.1 to 12.6 ns, a tail of 90 to 100 uA
+   second stage and mirror gave 9.99 to 12.59 ns, a tail of 90 to 100 uA
    gave 9.6 to 10.3 ns but broke the 0.1 mA budget, and a wider input pair
    at 0.25 um halved the hysteresis. The input pair now runs at gm/ID 17
    (56/0.36 um, the same 20 um2), the cross-coupled ratio is 1.175 to keep
