@@ -501,7 +501,7 @@ def draw_resistors(canvas, kit, x, centre, stripes):
     placed = []
     cursor = x
     for key, w, l in stripes:
-        y = centre - l / 2
+        y = snap(centre - l / 2)
         canvas.place(kit.cell(key), cursor + 0.2, y)
         xc = cursor + 0.2 + w / 2
         placed.append({"x": xc, "low": y - 0.28, "high": y + l + 0.28, "half": w / 2 + 0.2})
@@ -585,7 +585,8 @@ def collect_keys(devices):
 
 
 TAIL_WIDTH = 24.0
-LONGEST = {"XRIP": 50.0, "XRIN": 50.0, "XRSP": 62.0, "XRSN": 62.0, "XRFP": 62.0, "XRFN": 62.0}
+LONGEST = {"XRIP": 50.0, "XRIN": 50.0, "XRSP": 31.0, "XRSN": 31.0, "XRFP": 31.0, "XRFN": 31.0,
+           "XRLP": 42.0, "XRLN": 42.0}
 
 
 def tap_ring(canvas, kit, x0, y0, x1, y1):
@@ -603,6 +604,16 @@ def tap_ring(canvas, kit, x0, y0, x1, y1):
     canvas.metal(1, left + 0.1, bottom + 0.1, left + t - 0.1, top - 0.1)
     canvas.metal(1, right - t + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
     return (left, bottom, right, top)
+
+
+def level_width(kit, mos, reference):
+    """Tail width that keeps mos no deeper than reference at TAIL_WIDTH."""
+    probe = Unit(kit, mos.double, 0, 0, False)
+    pitch = probe.width + UNIT_GAP
+    per_row = max(1, int((TAIL_WIDTH + UNIT_GAP) / pitch))
+    rows = int(math.ceil(len(reference.folded) / per_row))
+    needed = int(math.ceil(len(mos.folded) / rows))
+    return max(TAIL_WIDTH, snap(needed * pitch - UNIT_GAP + 0.01))
 
 
 def stage_sides(devices, pair_names, net_top, by="gate"):
@@ -629,24 +640,28 @@ def link_gate(canvas, x, bar_y, bus_y, bus_x):
 def draw_loads(canvas, kit, devices, x, axis, top_name, bottom_name, bar_top, bar_bottom,
                vdd_rail, vss_rail):
     """Load pair between dummies, top load's drain end up, bottom load's down."""
-    w = um(devices[top_name]["params"]["w"])
-    l = snap(um(devices[top_name]["params"]["l"]))
-    key = rppd_key(w, l)
-    placed, right = draw_resistors(canvas, kit, x, axis, [(key, w, l)] * 4)
-    dummy_left, top_load, bottom_load, dummy_right = placed
+    stripes = segments(devices[top_name], LONGEST.get(top_name[:4], 60.0))[0]
+    count = len(stripes)
+    placed, right = draw_resistors(canvas, kit, x, axis, stripes[:1] * (2 * count + 2))
+    dummy_left, dummy_right = placed[0], placed[-1]
+    top_load = placed[1:count + 1]
+    bottom_load = list(reversed(placed[count + 1:-1]))
+    top_drain, top_supply = chain(canvas, top_load, first_low=False)
+    bottom_drain, bottom_supply = chain(canvas, bottom_load, first_low=True)
 
     # drains
-    canvas.stack(top_load["x"], top_load["high"], 1, 3)
-    canvas.vwire(3, top_load["x"], top_load["high"], bar_top, 0.38)
-    canvas.stack(bottom_load["x"], bottom_load["low"], 1, 3)
-    canvas.vwire(3, bottom_load["x"], bar_bottom, bottom_load["low"], 0.38)
+    canvas.stack(top_drain[0], top_drain[1], 1, 3)
+    canvas.vwire(3, top_drain[0], top_drain[1], bar_top, 0.38)
+    canvas.stack(bottom_drain[0], bottom_drain[1], 1, 3)
+    canvas.vwire(3, bottom_drain[0], bar_bottom, bottom_drain[1], 0.38)
 
     # supply
-    canvas.stack(top_load["x"], top_load["low"], 1, 4)
-    canvas.stack(bottom_load["x"], bottom_load["high"], 1, 4)
-    half = top_load["half"]
-    canvas.to_rail(vdd_rail, top_load["x"] - half, bottom_load["x"] + half,
-                   top_load["low"] - 0.3, bottom_load["high"] + 0.3)
+    canvas.stack(top_supply[0], top_supply[1], 1, 4)
+    canvas.stack(bottom_supply[0], bottom_supply[1], 1, 4)
+    half = placed[1]["half"]
+    canvas.to_rail(vdd_rail, top_supply[0] - half, bottom_supply[0] + half,
+                   min(top_supply[1], bottom_supply[1]) - 0.3,
+                   max(top_supply[1], bottom_supply[1]) + 0.3)
     for dummy in (dummy_left, dummy_right):
         canvas.stack(dummy["x"], dummy["low"], 1, 4)
         canvas.stack(dummy["x"], dummy["high"], 1, 4)
@@ -775,42 +790,53 @@ def draw(gdstk, kit, devices):
     x = 4.0
 
     # coupling capacitors
+    # The capacitors stand one above the other, the upper one level with the
+    # top of the chain. The upper plate spans both bar levels, so the lower
+    # plate climbs to its bar on a Metal5 strap beside it, and a stub along
+    # the upper plate gives inp_g about the same extra capacitance as that
+    # strap gives inn_g.
     side = coupling_p[1]
-    upper = draw_cap(canvas, kit, coupling_p[0], side, x, axis + 1.5)
-    lower = draw_cap(canvas, kit, cap_pieces(devices["XCIN"])[0][0], side, x, axis - 1.5 - side)
-    canvas.label(devices["XCIP"]["nets"][0], 6, x + side / 2, axis + 1.5 + side / 2)
-    canvas.label(devices["XCIN"]["nets"][0], 6, x + side / 2, axis - 1.5 - side / 2)
-    x = upper["x1"] + 1.0
-    canvas.metal(5, upper["x1"] - 0.5, bar_top - 0.3, x + 0.2, bar_top + 0.3)
-    canvas.metal(5, lower["x1"] - 0.5, bar_bottom - 0.3, x + 0.2, bar_bottom + 0.3)
-    canvas.stack(x, bar_top, 3, 5)
-    canvas.stack(x, bar_bottom, 3, 5)
-    bar_start = x
-    x += 1.5
+    upper_y = snap(bar_top + 2.3 - side)
+    lower_y = upper_y - 3.0 - side
+    upper = draw_cap(canvas, kit, coupling_p[0], side, x, upper_y)
+    lower = draw_cap(canvas, kit, cap_pieces(devices["XCIN"])[0][0], side, x, lower_y)
+    canvas.label(devices["XCIP"]["nets"][0], 6, x + side / 2, upper_y + side / 2)
+    canvas.label(devices["XCIN"]["nets"][0], 6, x + side / 2, lower_y + side / 2)
+    stub_x, strap_x = upper["x1"] + 1.2, upper["x1"] + 2.6
+    tab_y = lower["y1"] - 0.9
+    bar_start = upper["x1"] + 4.0
+    canvas.metal(5, upper["x1"] - 0.5, bar_top - 0.3, bar_start + 0.2, bar_top + 0.3)
+    canvas.vwire(5, stub_x, tab_y + 0.9, upper["y1"] - 0.3, 1.0)
+    canvas.hwire(5, lower["x1"] - 0.5, strap_x + 0.3, tab_y, 0.6)
+    canvas.vwire(5, strap_x, tab_y - 0.3, bar_bottom + 0.3, 0.6)
+    canvas.metal(5, strap_x - 0.3, bar_bottom - 0.3, bar_start + 0.2, bar_bottom + 0.3)
+    canvas.stack(bar_start, bar_top, 3, 5)
+    canvas.stack(bar_start, bar_bottom, 3, 5)
 
     # input bias resistors
-    stripes_p, w_bias, l_bias = segments(devices["XRIP"], LONGEST["XRIP"])
-    placed_p, x = draw_resistors(canvas, kit, x, axis, stripes_p)
+    # Each bias resistor lies under its own capacitor, with its gate end
+    # stacked straight up to the plate and its vcm end next to the gap
+    # between the plates. vcm runs in that gap and down the left edge on
+    # Metal2, so that it passes both plates alike.
+    stripes_p = segments(devices["XRIP"], LONGEST["XRIP"])[0]
     stripes_n = segments(devices["XRIN"], LONGEST["XRIN"])[0]
-    placed_n, x = draw_resistors(canvas, kit, x, axis, stripes_n)
-    ends_p = chain(canvas, placed_p, first_low=False)
-    ends_n = chain(canvas, placed_n, first_low=True)
-    canvas.stack(ends_p[0][0], ends_p[0][1], 1, 3)
-    canvas.vwire(3, ends_p[0][0], bar_top, ends_p[0][1], 0.38)
-    canvas.stack(ends_n[0][0], ends_n[0][1], 1, 3)
-    canvas.vwire(3, ends_n[0][0], ends_n[0][1], bar_bottom, 0.38)
-    # vcm leaves along the resistor column and under the coupling
-    # capacitors, never beneath their plates, which carry the input gates.
+    placed_p = draw_resistors(canvas, kit, x + 1.0, upper_y + side / 2, stripes_p)[0]
+    placed_n = draw_resistors(canvas, kit, x + 1.0, lower_y + side / 2, stripes_n)[0]
+    vcm_p, gate_p = chain(canvas, placed_p, first_low=True)
+    vcm_n, gate_n = chain(canvas, placed_n, first_low=False)
+    canvas.stack(gate_p[0], gate_p[1], 1, 5)
+    canvas.stack(gate_n[0], gate_n[1], 1, 5)
     vcm_x = 2.2
-    column_x = x + 0.2
     vcm_top = lower["y0"] - 1.5
-    for end in (ends_p[1], ends_n[1]):
+    gap_y = upper_y - 1.5
+    for end in (vcm_p, vcm_n):
         canvas.stack(end[0], end[1], 1, 4)
-        canvas.hwire(4, end[0], column_x + 0.2, end[1], 0.4)
-    canvas.vwire(4, column_x, vcm_top - 0.2, max(ends_p[1][1], ends_n[1][1]) + 0.2, 0.4)
-    canvas.hwire(4, vcm_x, column_x + 0.2, vcm_top, 0.4)
-    canvas.stack(vcm_x, vcm_top, 4, 5)
-    x += 1.5
+        canvas.vwire(4, end[0], min(end[1], gap_y) - 0.2, max(end[1], gap_y) + 0.2, 0.4)
+    canvas.hwire(4, vcm_x - 0.2, vcm_p[0] + 0.2, gap_y, 0.4)
+    canvas.stack(vcm_x, gap_y, 2, 4)
+    canvas.vwire(2, vcm_x, vcm_top - 0.2, gap_y + 0.2, 0.4)
+    canvas.stack(vcm_x, vcm_top, 2, 5)
+    x = bar_start + 3.0
 
     # stages
     incoming_top = devices["XCIP"]["nets"][1]
@@ -842,6 +868,10 @@ def draw(gdstk, kit, devices):
             by_drain = {devices[name]["nets"][0]: Mos(name, devices[name]) for name in ("XM0TP", "XM0TN")}
             tails += [by_drain[cancel_top.source], by_drain[cancel_bottom.source]]
         widths = [max(pair.x1 - pair.x0, TAIL_WIDTH)] + [TAIL_WIDTH] * (len(tails) - 1)
+        # The output tail holds more units than a gain cell's, so it is drawn
+        # wider and ends level with them, which lets the loop row sit higher.
+        if index == len(chain_names) - 1:
+            widths[0] = level_width(kit, tails[0], Mos("XM2T", devices["XM2T"]))
         tail = draw_tail(canvas, kit, units_left, tail_top, tails, tail_bar, widths)
         box_right = max(right, tail.x1)
 
@@ -971,8 +1001,9 @@ def draw(gdstk, kit, devices):
     iout_drop = drops[len(chain_names) - 1][2] + 1.2
     canvas.hwire(2, igm_bus[1] - 0.3, igm_drop, igm_bus[2], 0.26)
     canvas.hwire(2, iout_bus[1] - 0.3, iout_drop, iout_bus[2], 0.26)
+    filter_bank = draw_filter(canvas, kit, devices, drops[0][0] + 1.0, tail_top - 0.8)
     loop = draw_offset_loop(canvas, kit, devices, canvas.rails["VSS"] - 1.0, (out_top, out_bottom),
-                            igm_drop, iout_drop, vcm_x, vcm_top, chain_right)
+                            igm_drop, iout_drop, vcm_x, vcm_top, chain_right, filter_bank)
 
     # drops between the rows
     jog_y = canvas.rails["VSS"] - 1.8
@@ -1020,9 +1051,30 @@ def tie_diode(canvas, block, net, y_bar, y_gate):
             canvas.stack(x, y_gate, 2, 3)
 
 
+def draw_filter(canvas, kit, devices, x, y_top):
+    """Filter capacitor squares in a line below y_top, with their TopMetal1 bus underneath."""
+    plates = []
+    for key, w, l in cap_pieces(devices["XCF"]):
+        cap = draw_cap(canvas, kit, key, w, x, y_top - l)
+        plates.append(cap)
+        x = cap["x1"] + 0.8 + 0.6
+    bus_y = plates[0]["y0"] - 2.6
+    for cap in plates:
+        tx0, ty0, tx1, ty1 = cap["tm"]
+        canvas.metal(6, (tx0 + tx1) / 2 - 0.85, bus_y - 0.85, (tx0 + tx1) / 2 + 0.85, ty0 + 1.0)
+    for left, right in zip(plates, plates[1:]):
+        canvas.metal(5, left["x1"] - 0.3, left["y0"], right["x0"] + 0.3, left["y1"])
+    first, last = plates[0]["tm"], plates[-1]["tm"]
+    canvas.hwire(6, (first[0] + first[2]) / 2 - 0.85, (last[0] + last[2]) / 2 + 0.85, bus_y, 1.7)
+    offp, offn = devices["XCF"]["nets"][:2]
+    canvas.label(offn, 5, plates[0]["x0"] + 1.0, (plates[0]["y0"] + plates[0]["y1"]) / 2)
+    canvas.label(offp, 6, (first[0] + first[2]) / 2, bus_y)
+    return {"plates": plates, "bus_y": bus_y}
+
+
 def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm_x, vcm_top,
-                     chain_right):
-    """Second row: vcm reference, filter capacitor and resistors, loop amplifier, sense."""
+                     chain_right, filter_bank):
+    """Second row: vcm reference, filter resistors, loop amplifier, sense."""
     out_top, out_bottom = outs
     sense_top = "XRSP" if devices["XRSP"]["nets"][0] == out_top else "XRSN"
     sense_bottom = "XRSN" if sense_top == "XRSP" else "XRSP"
@@ -1038,13 +1090,11 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm
     chain_bottom = [key for key in filters if key != chain_top][0]
 
     # heights
-    filter_cap = cap_pieces(devices["XCF"])
-    side = filter_cap[0][1]
     lengths = [segments(devices[name], LONGEST[name[:4]])[2] for name in filters[chain_top]]
     lengths += [segments(devices[sense_top], LONGEST["XRSP"])[2],
-                snap(um(devices[load_top]["params"]["l"]))]
+                segments(devices[load_top], LONGEST["XRLP"])[2]]
     H = snap(max(top.finger / 2 + 1.2, max(lengths) / 2 + 1.3))
-    axis = snap(y_top - max(side / 2 + 4.5, H + 2.5))
+    axis = snap(y_top - H - 2.5)
     bar_top, bar_bottom = axis + H, axis - H
     tail_top = bar_bottom - 4.0
     tail_bar = tail_top + 1.2
@@ -1068,21 +1118,14 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm
     canvas.stack(rc["x"], rc["low"], 1, 2)
     x += 1.5
 
-    # filter capacitor
-    plates = []
-    for index, (key, w, l) in enumerate(filter_cap):
-        cap = draw_cap(canvas, kit, key, w, x, axis - l / 2)
-        plates.append(cap)
-        x = cap["x1"] + 0.8 + 0.6
-    bus_y = plates[0]["y1"] + 2.6
-    for cap in plates:
-        tx0, ty0, tx1, ty1 = cap["tm"]
-        canvas.metal(6, (tx0 + tx1) / 2 - 0.85, ty1 - 1.0, (tx0 + tx1) / 2 + 0.85, bus_y + 0.85)
-    for left, right in zip(plates, plates[1:]):
-        canvas.metal(5, left["x1"] - 0.3, left["y0"], right["x0"] + 0.3, left["y1"])
+    # The filter resistors sit under the last filter square, so that both
+    # plates reach their chain ends by straight drops and the loop amplifier
+    # comes close to the sense resistors. Wiring on the sense nodes loads the
+    # outputs through the sense resistors (about 2 MHz at ss_cold for 15 fF).
+    plates = filter_bank["plates"]
+    bus_y = filter_bank["bus_y"]
     offp, offn = devices["XCF"]["nets"][:2]
-    canvas.label(offn, 5, plates[0]["x0"] + 1.0, axis)
-    x += 0.6
+    x = max(x, plates[-1]["x0"] + 1.0)
 
     # filter resistors
     stripes = []
@@ -1102,14 +1145,14 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm
     end_n = ends_top[1] if devices[sorted(filters[chain_top])[-1]]["nets"][1] == offn else ends_bottom[1]
     end_p = ends_bottom[1] if end_n is ends_top[1] else ends_top[1]
     canvas.stack(end_n[0], end_n[1], 1, 5)
-    canvas.hwire(5, plates[-1]["x1"] - 0.3, end_n[0], end_n[1], 0.6)
+    canvas.vwire(5, end_n[0], end_n[1] - 0.3, plates[0]["y0"] + 0.3, 0.6)
     canvas.stack(end_p[0], end_p[1], 1, 4)
     land_y = end_p[1] - 1.6 if end_p[1] < axis else end_p[1] + 1.6
     canvas.vwire(4, end_p[0], min(end_p[1], land_y), max(end_p[1], land_y), 0.4)
     canvas.stack(end_p[0], land_y, 4, 6)
     canvas.vwire(6, end_p[0], min(land_y, bus_y) - 0.85, max(land_y, bus_y) + 0.85, 1.7)
-    canvas.hwire(6, plates[0]["tm"][0], end_p[0] + 0.85, bus_y, 1.7)
-    canvas.label(offp, 6, plates[0]["tm"][0] + 2.0, bus_y)
+    centre = (plates[-1]["tm"][0] + plates[-1]["tm"][2]) / 2
+    canvas.hwire(6, min(end_p[0], centre) - 0.85, max(end_p[0], centre) + 0.85, bus_y, 1.7)
     x += 0.6
 
     # loop loads
