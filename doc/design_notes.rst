@@ -437,10 +437,19 @@ drawing. Those run folders were not kept.
    ``signoff/pending``.
 
 5.8 Area
-   The cell measures 404.97 by 273.23 um (110,648 um2) against about 350 by
-   250 um in the plan. The tail mirrors grew about sixfold in gate area while
-   the layout was drawn (note 1.11). The filter and coupling MIMs are not yet
-   placed over the tail blocks.
+   The first drawn cell measured 404.97 by 273.23 um (110,648 um2) against
+   about 350 by 250 um in the plan, because the tail mirrors grew about
+   sixfold in gate area while it was drawn (note 1.11) and no capacitor lay
+   over active rows. Nine attempts followed, each held to DRC, LVS, the
+   wiring balance and a bandwidth at ss_cold within 5 MHz of 620.9 MHz
+   (``signoff run signoff/postamp.toml`` and ``postamp_ac``). The output
+   tail drawn five units a row (409.35 by 253.43 um), the three filter
+   squares over the tails of stages 1 to 3 (250.04 um high), the coupling
+   capacitors lowered with the bias resistors under their plates (379.95 by
+   183.55 um), the loop amplifier beside the sense resistors, and filter and
+   sense stripes of 30.8 um give 382.65 by 173.29 um (66,309 um2) at
+   618.8 MHz and 52.98 dB at ss_cold. The area is below the plan's, and the
+   width is 33 um over it, set by the signal row, which was not rearranged.
 
 5.9 Extracted netlist in the whole-circuit benches
    Magic gives each drawn unit as a device of its own, 804 transistors for
@@ -456,6 +465,36 @@ drawing. Those run folders were not kept.
    same circuit. The merged netlist gives
    the same gain and bandwidth as Magic's at tt and ss_cold (52.09 dB,
    707.3 MHz and 52.97 dB, 621.0 MHz), with 67 transistors.
+
+5.10 Filter bus short of its drop
+   With the filter squares moved over the tails, their TopMetal1 bus ran
+   only between the plate centres, and the OFFP drop of the filter chain
+   landed 30 um left of it. LVS found one end of XRFP on a net of its own.
+   The bus now reaches the drop.
+
+5.11 Output drops under the output cell
+   Sense resistors placed under the output cell put OUTP between IOUT and
+   OUTN at 0.6 um for about 125 um, and the wiring balance read 6.8 fF
+   (39.0 against 32.3 fF). At 1.8 um spacing the balance held, but each
+   output carried 4.5 fF more and ss_cold fell to 608.3 MHz. The sense
+   resistors stay right of the chain with straight drops.
+
+5.12 Off-grid resistor ends
+   Filter stripes of 41.065 um put their ends half a grid step off, and the
+   snapped vias came out 0.185 or 0.195 um wide, which broke V1.a to V3.a.
+   The stripe origin is now snapped to the grid. A Metal5 stub 0.5 um from
+   the coupling plate broke M5.f, which asks 0.6 um beside metal wider than
+   5 um over a parallel run of 10 um, so the stub keeps 0.7 um. In the
+   same attempt a list multiplied by the slot count drew twelve loop-load
+   stripes, and LVS read XRLP as 236 um against 59 um.
+
+5.13 Sense nodes far from the loop amplifier
+   With the filter squares over the tails the loop amplifier stood 230 um
+   from the sense resistors, and sense_p and sense_n carried 22.4 and
+   19.2 fF against 11.2 and 15.3 fF, which cost 2.3 MHz at ss_cold. The
+   couplings of the plates to IGM, s1_t and s0_n (up to 77 fF) changed
+   nothing when taken out of the netlist. With the loop beside the sense
+   resistors the sense nodes carry 7.4 and 10.1 fF.
 
 6. Model, Logic and Flow
 ========================

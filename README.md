@@ -168,6 +168,27 @@ Magic and merges its identical unit transistors into
 
     make extracted
 
+The Verilog-A model of the post-amplifier, RSSI and comparator
+(`model/frontend.va`) is compiled by OpenVAF, and the sweep logic is compiled
+by Icarus for ngspice's `d_cosim`, with
+
+    make model
+
+The `model` bench characterises the blocks at a corner, fits the model's
+parameters and runs the model with the logic, ladder and buffer over every
+placement of the in-band code. The typical card that the logic bench uses,
+`model/typical.model`, is generated from its tt run by
+
+    make model-typical
+
+The sweep logic has three benches of its own: `logic` (the RTL in Icarus
+around the model, self-checking against the timing of the sweep), `logic_reset`
+(the mapped gates in Icarus with the kit's cell models, from power-up with an
+unknown state) and `flow` (`flow/run.py`, the kit's stock OpenROAD flow at the
+slow and fast corners with a 5% derate). Each runs alone with, for example,
+
+    signoff sim signoff/acquisition.toml flow
+
 Each block's shortest bench also runs at eighteen crossed conditions of
 process, passives, supply and temperature, outside CI, and the results,
 failures included, are written to `signoff/crossings/results.md`:
@@ -182,7 +203,14 @@ configuration in `signoff/`, and the pending list) run with
 which is what `.ci/run` calls after installing what it needs. `signoff` is a
 tool that the project needs and does not contain. Only SIGNOFF PASS on its last
 line is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+`signoff/pending`. The project also needs ngspice with `d_cosim`, Yosys,
+Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts in
+`$FLOW_HOME`, KLayout, Magic and Netgen, and the IHP SG13G2 PDK in
+`$PDK_ROOT`.
+
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics at
+every corner and its curves, drawn by `doc/plots/plot_datasheet.py` from the
+sign-off folder of one CI run.
 
 ## 4. Files
 
@@ -191,13 +219,14 @@ The folders are laid out as below.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, and the top `frontend.spice` |
-| `rtl/`, `flow/` | sweep logic, its synthesis script and the netlist writer |
+| `rtl/`, `flow/` | sweep logic, its synthesis script, the netlist writer and the OpenROAD flow script |
+| `model/` | Verilog-A model, its characterisation and sweep bench, the IF mapping and the typical card |
 | `benches/` | ngspice decks, one a bench, and the bench models in `fixture.inc` |
 | `measure/` | measurements of the benches, with tests in `tests/`, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `sizing/` | gm/ID and delay tables built in ngspice (`make sizing`) |
 | `layout/` | layout script of the post-amplifier and the unit merge of its extraction |
 | `signoff/` | locked limits, configurations (`acquisition`, `postamp`, `crossed`), shared bench list, pending list, and the crossed-corner configuration with its record in `crossings/` |
-| `doc/` | design review, design notes, the results table writer and the plots with their script |
+| `doc/` | datasheet, design review, design notes, the results table writer and the plots with their scripts |
 
 The mapped sweep logic is not committed. `make logic` synthesises
 `rtl/sweep_logic.sv` onto sg13g2_stdcell with Yosys and writes it as a SPICE
