@@ -88,15 +88,8 @@ def control(*body):
 
 # ---------------------------------------------------------------- post-amplifier
 
-def postamp_ac(header, netlist):
-    """Gain against frequency, source and loads as the post-amplifier's own AC bench."""
-    low, high = AC_SWEEP_HZ
-    return preamble("model_postamp_ac post-amplifier gain against frequency", header, netlist) + """
-Vdd    VDD    0      {vdd}
-""" + BIAS + bias_loads("igm", "iout", "ib_rssi", "ib_cmp") + f"""
-Vsrcp  srcp   cm     dc 0 ac 0.5
-Vsrcn  srcn   cm     dc 0 ac 0.5 180
-Vcm    cm     0      {{vdd/2}}
+# post-amplifier from 100 ohm, loaded by the divider and the RSSI
+AMPLIFIER = """\
 Rsrcp  srcp   inp    100
 Rsrcn  srcn   inn    100
 Xamp   VDD 0 inp inn outp outn igm iout offp offn offp offn postamp
@@ -108,7 +101,19 @@ XCw1   env    0      cparasitic c=20f
 XCw2   envref 0      cparasitic c=20f
 XCw3   cmp    0      cparasitic c=20f
 
-""" + control(f"shell rm -f {AC_TABLE}", "op", f"ac dec 40 {low:g} {high:g}",
+"""
+
+
+def postamp_ac(header, netlist):
+    """Gain against frequency, source and loads as the post-amplifier's own AC bench."""
+    low, high = AC_SWEEP_HZ
+    return preamble("model_postamp_ac post-amplifier gain against frequency", header, netlist) + """
+Vdd    VDD    0      {vdd}
+""" + BIAS + bias_loads("igm", "iout", "ib_rssi", "ib_cmp") + f"""
+Vsrcp  srcp   cm     dc 0 ac 0.5
+Vsrcn  srcn   cm     dc 0 ac 0.5 180
+Vcm    cm     0      {{vdd/2}}
+""" + AMPLIFIER + control(f"shell rm -f {AC_TABLE}", "op", f"ac dec 40 {low:g} {high:g}",
               f"wrdata {AC_TABLE} v(outp) v(outn)")
 
 
@@ -122,18 +127,7 @@ Bamp   amp    0      v = (time < {step:g}) ? {SWING_LOW:g} : {SWING_HIGH:g}
 Bsrcp  srcp   cm     v = 0.25*v(amp)*sin(6.283185307179586*{SWING_HZ:g}*time)
 Bsrcn  srcn   cm     v = -0.25*v(amp)*sin(6.283185307179586*{SWING_HZ:g}*time)
 Vcm    cm     0      {{vdd/2}}
-Rsrcp  srcp   inp    100
-Rsrcn  srcn   inn    100
-Xamp   VDD 0 inp inn outp outn igm iout offp offn offp offn postamp
-
-Xdiv   outp   outn   0 bench_divider
-Xrssi  VDD 0 outp outn env envref ib_rssi rssi
-Xcmp   VDD 0 env envref cmp ib_cmp comparator
-XCw1   env    0      cparasitic c=20f
-XCw2   envref 0      cparasitic c=20f
-XCw3   cmp    0      cparasitic c=20f
-
-""" + control(f"shell rm -f {SWING_TABLE}", "save inp inn outp outn",
+""" + AMPLIFIER + control(f"shell rm -f {SWING_TABLE}", "save inp inn outp outn",
               "* A 20 ps bound gave both outputs within 0.3% of a 5 ps bound over",
               "* 20 ns, in a quarter of the time.",
               f"tran 10p {SWING_RUN_S:g} 0 20p",
