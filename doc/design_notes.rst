@@ -496,6 +496,15 @@ drawing. Those run folders were not kept.
    nothing when taken out of the netlist. With the loop beside the sense
    resistors the sense nodes carry 7.4 and 10.1 fF.
 
+5.14 Operating point at ss_cold
+   On the present layout the operating point of ``postamp_ac`` at ss_cold
+   (and of its ninth mismatch sample) failed gmin and source stepping, with
+   warnings at internal nodes of the rppd resistors, and converged through
+   ngspice's transient fallback, which the sign-off notes (CI run of
+   d1f8c9b). The model bench's own AC deck at the same corner converged by
+   gmin stepping and gave the same 618.8 MHz, so the two operating points
+   agree. No fix was made.
+
 6. Model, Logic and Flow
 ========================
 

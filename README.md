@@ -34,84 +34,92 @@ coefficient trims the gain rise at 125 C (design note 1.13).
 ## 1. Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-958793e on 2026-12-20, with an empty HOME, on a machine of 8 cores. Its three
-verdicts were SIGNOFF OPEN for `signoff/acquisition.toml` (24 of 32 spec
-items passed, the 8 that failed are the model, logic-bench, reset-test and
-flow rows, all listed in `signoff/pending`), SIGNOFF PASS for
-`signoff/postamp.toml` (DRC, LVS, extraction, its wiring-balance row and the
-layout fault) and SIGNOFF PASS for `signoff/crossed.toml`. The run took 32.1
-minutes of wall time and 130.3 CPU-minutes (user and system time of every
-process it started), with `make crossed` running beside it for its first
-five minutes.
+d1f8c9b on 2026-12-20, with an empty HOME, on a machine of 8 cores. Its
+three verdicts were SIGNOFF PASS for `signoff/acquisition.toml` (32 of 32
+spec items, and the three planted faults of the post-amplifier, the buffer
+and the logic caught), SIGNOFF PASS for `signoff/postamp.toml` (DRC, LVS,
+extraction, its wiring-balance row and the layout fault) and SIGNOFF PASS
+for `signoff/crossed.toml`. The 451 measurement tests passed. The run took
+39.3 minutes of wall time and 152.9 CPU-minutes (user and system time of
+every process it started), against the plan's 180. After d1f8c9b only the
+documents, the plots, the pending list and the netlist labels of
+`doc/results_table.py` changed.
 
-The post-amplifier is simulated from its extracted layout in every bench:
-Magic's netlist with its identical unit transistors merged and couplings
-under 0.1 fF lumped to ground (`make extracted`). The bias, RSSI, comparator,
-ladder and buffer are schematics with estimated wire loads, and the sweep
-logic runs as the kit's standard-cell transistors. The sign-off labels every
-row "schematic", because each bench also holds schematic cells. No model is
-built yet. `rectifier_noise` is an estimate from `.noise`, and the three
-`noise_` rows come from a transient with a seeded noise source sized from
-`.noise`, so `noise_trip_level` is an estimate too. Rows with samples give
-the range over ten mismatch samples at each corner. The last six rows are the
-project's own, and the rest are the specification's. A dash marks a corner at
-which the row is not judged, and "not run" a row whose part is not built. The
+The post-amplifier is simulated from its extracted layout in every bench
+that holds it: Magic's netlist with its identical unit transistors merged
+and couplings under 0.1 fF lumped to ground (`make extracted`). The bias,
+RSSI, comparator, ladder and buffer are schematics with estimated wire
+loads, and the sweep logic runs as the kit's standard-cell transistors in
+the whole-circuit benches. The last column names what each bench simulates.
+The model rows come from the Verilog-A model fitted at each corner to the
+blocks on transistors and run with the RTL, and the logic rows from the
+RTL, the mapped gates and the routed logic. `rectifier_noise` is an
+estimate from `.noise`, and the three `noise_` rows come from a transient
+with a seeded noise source sized from `.noise`, so `noise_trip_level` is an
+estimate too. Rows with samples give the range over ten mismatch samples at
+each corner. The last six rows are the project's own, and the rest are the
+specification's. A dash marks a corner at which the row is not judged. The
 table is written by `doc/results_table.py` from the run's `spec/values.csv`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| postamp_gain | at least 50 dB | 52.09 | 51.55 | 52.97 | 52.7 | schematic |
-| postamp_gain_mismatch | at least 50 dB | 51.72 to 52.5 | 51.2 to 51.86 | 52.55 to 53.52 | 52.32 to 53.2 | schematic |
-| postamp_bandwidth | at least 600 MHz | 707.2 | 696.3 | 620.9 | 693.8 | schematic |
-| postamp_bandwidth_stretch (stretch) | at least 900 MHz | 707.2 (missed) | 696.3 (missed) | 620.9 (missed) | 693.8 (missed) | schematic |
-| postamp_swing | at least 324 mVpp | 622.2 | 589.8 | 633.8 | 652.2 | schematic |
-| offset_loop_margin | at least 60 deg | 87.81 | 88.71 | 87.35 | 86.31 | schematic |
-| bias_startup | at most 2 us | 0 | 1.111 | 0.5811 | 0 | schematic |
-| bias_loop_margin | at least 60 deg | 73.51 | 76.62 | 69.69 | 88.65 | schematic |
-| trip_level | 150 to 220 mVpp | 177.8 to 194.9 | 176.5 to 198.6 | 170.2 to 185.4 | 182.1 to 197.7 | schematic |
+| postamp_gain | at least 50 dB | 52.09 | 51.55 | 52.98 | 52.7 | extracted |
+| postamp_gain_mismatch | at least 50 dB | 51.71 to 52.52 | 51.23 to 51.92 | 52.47 to 53.53 | 52.21 to 53.2 | extracted |
+| postamp_bandwidth | at least 600 MHz | 704.9 | 694.7 | 618.8 | 690.8 | extracted |
+| postamp_bandwidth_stretch (stretch) | at least 900 MHz | 704.9 (missed) | 694.7 (missed) | 618.8 (missed) | 690.8 (missed) | extracted |
+| postamp_swing | at least 324 mVpp | 621.2 | 589 | 632.8 | 651.1 | extracted |
+| offset_loop_margin | at least 60 deg | 87.75 | 88.66 | 87.29 | 86.24 | extracted |
+| bias_startup | at most 2 us | 0 | 1.111 | 0.581 | 0 | transistors, post-amplifier extracted |
+| bias_loop_margin | at least 60 deg | 73.51 | 76.62 | 69.69 | 88.65 | transistors, post-amplifier extracted |
+| trip_level | 150 to 220 mVpp | 177.4 to 193.9 | 177.9 to 198 | 169.9 to 185.8 | 181.5 to 197.9 | schematic |
 | ladder_span | at least 250 mV | 299.7 | 268.7 | 269.6 | 329.8 | schematic |
 | ladder_in_range | at most 5 mV | 0.4929 | 0.6607 | 0.4638 | 0.468 | schematic |
 | ladder_in_range_mismatch | at most 5 mV | 0.2274 to 1.405 | 0.6891 to 2.09 | 0.498 to 2.058 | 0.1929 to 1.358 | schematic |
 | buffer_margin | at least 55 deg | 67.32 | 64.76 | 72.53 | 67.17 | schematic |
 | buffer_settling | at most 150 ns | 52.71 | 109.2 | 65.46 | 40.08 | schematic |
-| acquire_typical | 4 | 4 | - | - | - | schematic |
-| acquire_code | 4 | 4 | 4 | 4 | 4 | schematic |
-| acquire_time | at most 1.1 us | 1.028 | 1.028 | 1.028 | 1.028 | schematic |
-| acquire_hold | 4 | 4 | 4 | 4 | 4 | schematic |
-| power | at most 8 mW | 6.833 | - | - | - | schematic |
-| model_stop_time | at most 2.25 us | not run | not run | not run | not run | not built |
-| model_stop_code | at most 0 | not run | not run | not run | not run | not built |
-| model_agreement | at most 1 dB | not run | not run | not run | not run | not built |
-| logic_bench | at most 0 | not run | - | - | - | not built |
-| logic_reset | at most 0 | not run | - | - | - | not built |
-| flow_routing | at most 0 | not run | - | - | - | not built |
-| flow_setup | at least 0 ns | not run | - | - | - | not built |
-| flow_hold | at least 0 ns | not run | - | - | - | not built |
-| trip_600mhz | at most 300 mVpp | 229.4 to 252.3 | 230.6 to 262 | 224.1 to 245.3 | 234.4 to 254.5 | schematic |
-| rectifier_noise | at most 25 mV | 20.98 | 22.93 | 20.21 | 19.15 | schematic |
-| reset_hold | at most 5 us | 3.976 | 4.481 | 4.722 | 3.509 | schematic |
-| noise_rms_agreement | 0.85 to 1.15 | 0.956 | 0.9569 | 0.9605 | 0.9567 | schematic |
-| noise_idle_trips | at most 0 | 0 | 0 | 0 | 0 | schematic |
-| noise_trip_level | at least 120 mVpp | 169.9 | 177.3 | 174.5 | 177.4 | schematic |
+| acquire_typical | 4 | 4 | - | - | - | transistors, post-amplifier extracted |
+| acquire_code | 4 | 4 | 4 | 4 | 4 | transistors, post-amplifier extracted |
+| acquire_time | at most 1.1 us | 1.028 | 1.028 | 1.028 | 1.028 | transistors, post-amplifier extracted |
+| acquire_hold | 4 | 4 | 4 | 4 | 4 | transistors, post-amplifier extracted |
+| power | at most 8 mW | 6.824 | - | - | - | transistors, post-amplifier extracted |
+| model_stop_time | at most 2.25 us | 2.03 | 2.03 | 2.03 | 2.03 | model, fitted to the extracted post-amplifier |
+| model_stop_code | at most 0 | 0 | 0 | 0 | 0 | model, fitted to the extracted post-amplifier |
+| model_agreement | at most 1 dB | 0.1525 | 0.09049 | 0.1094 | 0.2306 | model, fitted to the extracted post-amplifier |
+| logic_bench | at most 0 | 0 | - | - | - | RTL with the model |
+| logic_reset | at most 0 | 0 | - | - | - | gate netlist |
+| flow_routing | at most 0 | 0 | - | - | - | routed logic |
+| flow_setup | at least 0 ns | 24.18 | - | - | - | routed logic |
+| flow_hold | at least 0 ns | 0.12 | - | - | - | routed logic |
+| trip_600mhz | at most 300 mVpp | 228.9 to 250.8 | 232.7 to 261 | 223.7 to 245.6 | 233.6 to 254.6 | schematic |
+| rectifier_noise | at most 25 mV | 20.96 | 22.92 | 20.2 | 19.13 | extracted |
+| reset_hold | at most 5 us | 3.976 | 4.473 | 4.719 | 3.506 | transistors, post-amplifier extracted |
+| noise_rms_agreement | 0.85 to 1.15 | 0.9557 | 0.9566 | 0.9603 | 0.9564 | transistors, post-amplifier extracted |
+| noise_idle_trips | at most 0 | 0 | 0 | 0 | 0 | transistors, post-amplifier extracted |
+| noise_trip_level | at least 120 mVpp | 169.7 | 182.6 | 174.2 | 177.2 | transistors, post-amplifier extracted |
 
-The gain sigma over the ten samples was 0.22, 0.19, 0.27 and 0.25 dB at tt,
-ss_hot, ss_cold and ff_cold, and the trip sigma 5.2, 7.0, 4.8 and 4.9 mVpp.
-With seeded noise the trip fell from 197.1, 198.2, 190.4 and 201.4 mVpp
-(noiseless, same run) to 169.9, 177.3, 174.5 and 177.4 mVpp. The extracted
-bandwidth at ss_cold, 620.9 MHz, meets the 600 MHz limit and misses the
-660 MHz design target of the plan. The bandwidth stretch goal of 900 MHz is
-missed at every corner. The two crossed corners that needed mending are held by
-`signoff/crossed.toml`: the gain at ss transistors and at ff transistors,
-both with best-case passives, 1.08 V and 125 C (50.08 and 50.58 dB), and the
-buffer margin at ss, worst-case passives, 1.32 V and -40 C (73.18 deg). All
-eighteen crossed conditions pass in `signoff/crossings/results.md`.
+The extracted bandwidth at ss_cold, 618.8 MHz, meets the 600 MHz limit and
+misses the 660 MHz design target of the plan. The bandwidth stretch goal of
+900 MHz is missed at every corner. The two crossed corners that needed
+mending are held by `signoff/crossed.toml`, and all eighteen crossed
+conditions pass in `signoff/crossings/results.md`, written by `make crossed`
+on the same design before the CI run.
 
-In that run the whole-circuit sweep took 10.9, 10.1, 18.8 and 11.4 minutes
-of wall time at tt, ss_hot, ss_cold and ff_cold, one ngspice thread each
-with the whole machine busy. Measured with two runs at once on a shared
-machine, it took 12.1 CPU-minutes at tt and 21.8 at ss_cold, against a
-budget of 12. A trip sample took 36 s at tt and 60 s at ff_cold against
-40 s. Both budgets stay open in `signoff/pending`.
+The model agrees with the extracted post-amplifier within 0.09 to 0.23 dB at
+500 MHz, and it stops on the in-band code in every one of the sixteen
+placements (in-band IF at 300 and 600 MHz) by 2.03 us, with MISS where no
+code is in band. The flow routes the logic with no violation, with 24.18 ns
+of setup slack and 0.12 ns of hold slack over the slow and fast corners with
+a 5% derate. The datasheet, `doc/datasheet.rst`, gives the model's
+parameters at each corner and the curves of the same run.
+
+In that run the whole-circuit sweep took 8.9, 8.9, 22.3 and 9.8 minutes of
+wall time at tt, ss_hot, ss_cold and ff_cold, one ngspice thread each with
+the whole machine busy. Measured with two runs at once on a shared machine
+while designing, it took 12.1 CPU-minutes at tt and 21.8 at ss_cold, against
+a budget of 12. A trip sample took 36 s at tt and 60 s at ff_cold against
+40 s. Both budgets stay open in `signoff/pending`. The model bench took 126
+to 139 s of ngspice CPU a corner in the CI run, and about 120 s with two
+runs at once while designing, against 3 minutes.
 
 ![Whole-circuit sweep at tt](doc/plots/sweep_tt.png)
 
@@ -126,10 +134,11 @@ below 0.6 V.
 ![Post-amplifier layout](doc/plots/postamp_layout.png)
 
 The post-amplifier layout (`doc/plots/plot_layout.py`, from `make layout`)
-measures 404.97 by 273.23 um. The signal row runs left to right from the
+measures 382.65 by 173.29 um. The signal row runs left to right from the
 coupling capacitors through the input stage and the gain cells, each pair
-with its loads inside its tap ring and its tail rows below, and the offset
-loop with its filter capacitor lies in the second row.
+with its loads inside its tap ring and its tail rows below. The three
+squares of the filter capacitor lie over the tails of the first three
+stages, and the loop with its resistors lies in the second row.
 
 ## 2. Ports
 
