@@ -88,20 +88,26 @@ def control(*body):
 
 # ---------------------------------------------------------------- post-amplifier
 
+def detector(inp, inn):
+    """Divider load, RSSI and comparator on inp and inn, with the top level's wire loads."""
+    return f"""\
+Xdiv   {inp:<6} {inn:<6} 0 bench_divider
+Xrssi  VDD    0      {inp} {inn} env envref ib_rssi rssi
+Xcmp   VDD    0      env envref cmp ib_cmp comparator
+XCw1   env    0      cparasitic c=20f
+XCw2   envref 0      cparasitic c=20f
+XCw3   cmp    0      cparasitic c=20f
+
+"""
+
+
 # post-amplifier from 100 ohm, loaded by the divider and the RSSI
 AMPLIFIER = """\
 Rsrcp  srcp   inp    100
 Rsrcn  srcn   inn    100
 Xamp   VDD 0 inp inn outp outn igm iout offp offn offp offn postamp
 
-Xdiv   outp   outn   0 bench_divider
-Xrssi  VDD 0 outp outn env envref ib_rssi rssi
-Xcmp   VDD 0 env envref cmp ib_cmp comparator
-XCw1   env    0      cparasitic c=20f
-XCw2   envref 0      cparasitic c=20f
-XCw3   cmp    0      cparasitic c=20f
-
-"""
+""" + detector("outp", "outn")
 
 
 def postamp_ac(header, netlist):
@@ -167,14 +173,7 @@ Bn     srcn   cm     v = -0.25*v(amp)*v(sig)
 Rp     srcp   INP    400
 Rn     srcn   INN    400
 
-Xdiv   INP    INN    0 bench_divider
-Xrssi  VDD    0      INP INN ENV ENVREF ib_rssi rssi
-Xcmp   VDD    0      ENV ENVREF CMP ib_cmp comparator
-XCw1   ENV    0      cparasitic c=20f
-XCw2   ENVREF 0      cparasitic c=20f
-XCw3   CMP    0      cparasitic c=20f
-
-"""
+""" + detector("INP", "INN")
     runs = []
     for index, (frequency, table) in enumerate(TRIP_TABLES.items()):
         step = TRIP_STAIRS[frequency][3]
