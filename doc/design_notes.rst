@@ -573,3 +573,9 @@ unless the note names another corner. Those run folders were not kept.
    lower bound that already lies beyond the limit. Under that fault the
    model's gain fell to 36.1 dB and its swing to 145 mVpp, and all sixteen
    in-band placements ended with MISS.
+
+6.9 Mapped netlist missing from the build rules
+   The synthesis rule named only the JSON netlist, although Yosys writes the
+   Verilog netlist that the reset test reads beside it. With only the
+   Verilog deleted, ``make logic`` found nothing to do and the reset test
+   failed on a missing file. Both netlists are now targets of the one rule.
