@@ -577,5 +577,6 @@ unless the note names another corner. Those run folders were not kept.
 6.9 Mapped netlist missing from the build rules
    The synthesis rule named only the JSON netlist, although Yosys writes the
    Verilog netlist that the reset test reads beside it. With only the
-   Verilog deleted, ``make logic`` found nothing to do and the reset test
-   failed on a missing file. Both netlists are now targets of the one rule.
+   Verilog deleted, ``make logic`` would find nothing to do, and the reset
+   test would fail on a missing file. This was found by reading the rule,
+   not in a run. Both netlists are now targets of the one rule.
