@@ -41,9 +41,12 @@ and the logic caught), SIGNOFF PASS for `signoff/postamp.toml` (DRC, LVS,
 extraction, its wiring-balance row and the layout fault) and SIGNOFF PASS
 for `signoff/crossed.toml`. The 451 measurement tests passed. The run took
 39.3 minutes of wall time and 152.9 CPU-minutes (user and system time of
-every process it started), against the plan's 180. After d1f8c9b only the
+every process it started), against the plan's 180. After d1f8c9b the
 documents, the plots, the pending list and the netlist labels of
-`doc/results_table.py` changed.
+`doc/results_table.py` changed, and the model's decks share one block for
+the divider, RSSI and comparator. That last change was checked with the
+`model` bench at tt, which gave the same card and figures as the CI run,
+and `.ci/run` was not repeated.
 
 The post-amplifier is simulated from its extracted layout in every bench
 that holds it: Magic's netlist with its identical unit transistors merged
