@@ -12,7 +12,6 @@ import subprocess
 import numpy as np
 
 from measure import loop, post, settle, waves
-from measure.postamp import phasor
 
 # ---------------------------------------------------------------- bench files
 DECK         = pathlib.Path("benches/bias_loop.spice")
@@ -111,13 +110,13 @@ def loop_gain(voltage, current):
     if not np.array_equal(frequency, frequency_of(current, "current-injection")):
         raise ValueError("the two injection runs have different frequencies")
 
-    driver = phasor(voltage, DRIVER_SIDE)
-    load = phasor(voltage, LOAD_SIDE)
+    driver = waves.phasor(voltage, DRIVER_SIDE)
+    load = waves.phasor(voltage, LOAD_SIDE)
     if np.any(load == 0):
         raise ValueError("the load side does not move in the voltage run")
     voltage_gain = -driver / load
 
-    supplied = -phasor(current, PROBE)
+    supplied = -waves.phasor(current, PROBE)
     taken = supplied + 1.0
     if np.any(taken == 0):
         raise ValueError("no current reaches the load side in the current run")

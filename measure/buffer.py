@@ -31,14 +31,6 @@ def nominal_tap(supply, code):
     return supply * (0.10 + code / 28)
 
 
-def single(table, name):
-    """The one value of an operating point."""
-    values = waves.column(table, name)
-    if len(values) != 1 or not np.isfinite(values[0]):
-        raise ValueError(f"{name} holds {len(values)} values, not one finite value")
-    return float(np.real(values[0]))
-
-
 def dac_figures(tables):
     """span_mv and track_error_mv from one operating point a code, tables[code]."""
     if len(tables) != len(CODES):
@@ -46,10 +38,10 @@ def dac_figures(tables):
     output, error, lines = {}, {}, []
     for code in CODES:
         table = tables[code]
-        supply = single(table, "v(vdd)")
-        selected = single(table, "v(tap)")
-        tap = single(table, f"v(xdac.tap{code})")
-        output[code] = single(table, "v(vctrl)")
+        supply = waves.single(table, "v(vdd)")
+        selected = waves.single(table, "v(tap)")
+        tap = waves.single(table, f"v(xdac.tap{code})")
+        output[code] = waves.single(table, "v(vctrl)")
         nominal = nominal_tap(supply, code)
 
         # A failed operating point can leave the previous code's values.

@@ -89,12 +89,12 @@ def first_rise(time, cmp, level, start, end):
 def measure(folder):
     folder = pathlib.Path(folder)
     marks = waves.read(folder / MARKS_TABLE)
-    level = trip.single(marks, "v(half)")
-    hold = trip.single(marks, "v(hold)")
-    lead = trip.single(marks, "v(t_lead)")
-    ramp = trip.single(marks, "v(t_ramp)")
-    noise = trip.single(marks, "v(t_noise)")
-    second = trip.single(marks, "v(t_second)")
+    level = waves.single(marks, "v(half)")
+    hold = waves.single(marks, "v(hold)")
+    lead = waves.single(marks, "v(t_lead)")
+    ramp = waves.single(marks, "v(t_ramp)")
+    noise = waves.single(marks, "v(t_noise)")
+    second = waves.single(marks, "v(t_second)")
     if not TRIP_WINDOW < lead < lead + ramp <= noise < noise + SETTLE_S < second:
         raise ValueError(f"{MARKS_TABLE}: the windows are out of order")
 

@@ -31,7 +31,6 @@ NOISE_SWEEP_HZ = (1e5, 2e10)
 NOISE_STEP     = 10 ** (1 / 20)   # dec 20 stops at the last point under 2e10
 TRAN_RUN_S     = 60e-9
 START_RUN_S    = 25e-6
-SPAN_SLACK     = 1e-6             # relative, for the ends of a sweep as wrdata prints them
 
 # ---------------------------------------------------------------- figure definitions
 BANDWIDTH_DB    = 3.0
@@ -43,48 +42,6 @@ TAIL_MIN_A      = {"constant-gm": 40e-6, "IREF": 10e-6}   # about half of each r
 NOISE_REPORT_HZ = 100e6
 
 
-def check_span(scale, low, high, what, step=1.0):
-    """The sweep must rise and reach both ends of the deck's analysis, the top within one step."""
-    scale = np.asarray(scale, dtype=float)
-    if scale.ndim != 1 or len(scale) < 2 or np.any(np.diff(scale) <= 0):
-        raise ValueError(f"{what} does not rise")
-    if low > 0 and not scale[0] > 0:
-        raise ValueError(f"{what} starts at {scale[0]:.4g}, not above zero")
-    if scale[0] > low and not math.isclose(scale[0], low, rel_tol=SPAN_SLACK):
-        raise ValueError(f"{what} starts at {scale[0]:.4g}, after {low:.4g}")
-    if scale[-1] * step < high and not math.isclose(scale[-1] * step, high, rel_tol=SPAN_SLACK):
-        raise ValueError(f"{what} ends at {scale[-1]:.4g}, before {high:.4g}")
-    return scale
-
-
-def real(table, name):
-    values = waves.column(table, name)
-    if np.iscomplexobj(values):
-        raise ValueError(f"{name} is complex, a real vector was expected")
-    return np.asarray(values, dtype=float)
-
-
-def phasor(table, name):
-    values = waves.column(table, name)
-    if not np.iscomplexobj(values):
-        raise ValueError(f"{name} is real, a complex AC vector was expected")
-    return values
-
-
-def single(table, name):
-    values = real(table, name)
-    if len(values) != 1:
-        raise ValueError(f"{name} holds {len(values)} values, not one")
-    return float(values[0])
-
-
-def level_db(response):
-    magnitude = np.abs(response)
-    if np.any(magnitude == 0):
-        raise ValueError("the response is zero at some frequency")
-    return 20 * np.log10(magnitude)
-
-
 def crossing_hz(frequency, level, target, direction):
     """Frequencies where level passes target, interpolated in dB against log frequency."""
     return 10 ** settle.crossings(np.log10(frequency), level, target, direction)
@@ -94,9 +51,9 @@ def crossing_hz(frequency, level, target, direction):
 
 def ac_figures(table, operating=None):
     """gain_db at the peak of v(outp) - v(outn), and bw_mhz at its last fall 3 dB below."""
-    frequency = check_span(real(table, "frequency"), *AC_SWEEP_HZ, "the AC sweep")
-    response = phasor(table, "v(outp)") - phasor(table, "v(outn)")
-    level = level_db(response)
+    frequency = waves.check_span(waves.real(table, "frequency"), *AC_SWEEP_HZ, "the AC sweep")
+    response = waves.phasor(table, "v(outp)") - waves.phasor(table, "v(outn)")
+    level = waves.level_db(response)
 
     peak = int(np.argmax(level))
     gain = float(level[peak])
@@ -107,8 +64,8 @@ def ac_figures(table, operating=None):
 
     lines = []
     if operating is not None:
-        lines.append(f"supply current {single(operating, 'i(vsupa)') * 1e3:.6g} mA post-amplifier, "
-                     f"{single(operating, 'i(vsubi)') * 1e3:.6g} mA bias")
+        lines.append(f"supply current {waves.single(operating, 'i(vsupa)') * 1e3:.6g} mA post-amplifier, "
+                     f"{waves.single(operating, 'i(vsubi)') * 1e3:.6g} mA bias")
     lower = crossing_hz(frequency, level, target, +1)
     if len(lower):
         lines.append(f"low-frequency corner {lower[0] / 1e6:.6g} MHz")
@@ -122,11 +79,11 @@ def ac_figures(table, operating=None):
 
 def tran_figures(table):
     """swing_mvpp, peak-to-peak of v(outp) - v(outn) over the last eight cycles."""
-    time = real(table, "time")
-    output = real(table, "v(outp)") - real(table, "v(outn)")
-    source = real(table, "v(inp)") - real(table, "v(inn)")
+    time = waves.real(table, "time")
+    output = waves.real(table, "v(outp)") - waves.real(table, "v(outn)")
+    source = waves.real(table, "v(inp)") - waves.real(table, "v(inn)")
     time, output = settle.check_time(time, output)
-    check_span(time, 0.0, TRAN_RUN_S, "the transient")
+    waves.check_span(time, 0.0, TRAN_RUN_S, "the transient")
 
     start, end = SWING_WINDOW_S
     window = (time >= start) & (time <= end)
@@ -146,9 +103,9 @@ def tran_figures(table):
 
 def loop_figures(table):
     """pm_deg of the offset loop, loop gain -(v(offp) - v(offn))/(v(fbp) - v(fbn))."""
-    frequency = check_span(real(table, "frequency"), *LOOP_SWEEP_HZ, "the AC sweep")
-    returned = phasor(table, "v(offp)") - phasor(table, "v(offn)")
-    injected = phasor(table, "v(fbp)") - phasor(table, "v(fbn)")
+    frequency = waves.check_span(waves.real(table, "frequency"), *LOOP_SWEEP_HZ, "the AC sweep")
+    returned = waves.phasor(table, "v(offp)") - waves.phasor(table, "v(offn)")
+    injected = waves.phasor(table, "v(fbp)") - waves.phasor(table, "v(fbn)")
     if np.any(injected == 0):
         raise ValueError("the injected signal is zero at some frequency")
     gain = -returned / injected
@@ -185,12 +142,12 @@ def band_entry(time, tail, instant):
 
 def start_figures(table):
     """start_us, VDD at 90 % to the later of the two tail references entering 10 % of its end value."""
-    time = real(table, "time")
-    supply = real(table, "v(vdd)")
+    time = waves.real(table, "time")
+    supply = waves.real(table, "v(vdd)")
     time, supply = settle.check_time(time, supply)
-    check_span(time, 0.0, START_RUN_S, "the transient")
-    tails = {"constant-gm": settle.check_time(time, real(table, GM_TAIL))[1],
-             "IREF":        settle.check_time(time, real(table, OUT_TAIL))[1]}
+    waves.check_span(time, 0.0, START_RUN_S, "the transient")
+    tails = {"constant-gm": settle.check_time(time, waves.real(table, GM_TAIL))[1],
+             "IREF":        settle.check_time(time, waves.real(table, OUT_TAIL))[1]}
 
     for name, tail in tails.items():
         if tail[-1] < TAIL_MIN_A[name]:
@@ -236,15 +193,15 @@ def integrate_power(frequency, power):
 
 def noise_figure(table):
     """RMS of onoise_spectrum over the whole sweep in mV, and an input-referred note where the table has one."""
-    frequency = check_span(real(table, "frequency"), *NOISE_SWEEP_HZ, "the noise sweep", NOISE_STEP)
-    density = real(table, "onoise_spectrum")
+    frequency = waves.check_span(waves.real(table, "frequency"), *NOISE_SWEEP_HZ, "the noise sweep", NOISE_STEP)
+    density = waves.real(table, "onoise_spectrum")
     if not np.all(density > 0):
         raise ValueError("the output noise density is not positive throughout")
     total = math.sqrt(integrate_power(frequency, density ** 2)) * 1e3
 
     lines = []
     if "inoise_spectrum" in table:
-        referred = real(table, "inoise_spectrum")
+        referred = waves.real(table, "inoise_spectrum")
         if not np.all(referred > 0):
             raise ValueError("the input-referred noise density is not positive throughout")
         at = 10 ** np.interp(math.log10(NOISE_REPORT_HZ), np.log10(frequency), np.log10(referred))

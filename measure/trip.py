@@ -26,14 +26,6 @@ RAMPS = (
 END_SLACK_S = 1e-12
 
 
-def single(table, name):
-    """The one value of an operating point."""
-    values = waves.column(table, name)
-    if len(values) != 1 or not np.isfinite(values[0]):
-        raise ValueError(f"{name} holds {len(values)} values, not one finite value")
-    return float(np.real(values[0]))
-
-
 def swing(time, signal, start, end):
     """Peak-to-peak of signal from start to end, both ends interpolated."""
     inside = (time > start) & (time < end)
@@ -89,13 +81,13 @@ def measure(folder):
     """Figures that could be taken, the errors of those that could not, and report lines."""
     folder = pathlib.Path(folder)
     marks = waves.read(folder / MARKS_TABLE)
-    level = single(marks, LEVEL)
+    level = waves.single(marks, LEVEL)
 
     figures, errors, lines = {}, {}, []
     for name, table, start_mark, end_mark, window in RAMPS:
         try:
-            start = single(marks, start_mark)
-            end = single(marks, end_mark)
+            start = waves.single(marks, start_mark)
+            end = waves.single(marks, end_mark)
             time, vin, cmp = ramp_vectors(folder / table)
             amplitude, rise = trip_amplitude(time, vin, cmp, level, start, end, window)
         except (OSError, ValueError, KeyError) as error:

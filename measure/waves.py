@@ -2,9 +2,12 @@
 # waves.py  ngspice wrdata tables
 # =============================================================================
 
+import math
 import pathlib
 
 import numpy as np
+
+SPAN_SLACK = 1e-6   # relative, for the ends of a sweep as wrdata prints them
 
 
 def read(path):
@@ -44,3 +47,48 @@ def column(table, name):
         return table[name.lower()]
     except KeyError:
         raise KeyError(f"no vector {name} in the table (has {', '.join(table)})") from None
+
+
+# ---------------------------------------------------------------- typed vectors
+
+def real(table, name):
+    values = column(table, name)
+    if np.iscomplexobj(values):
+        raise ValueError(f"{name} is complex, a real vector was expected")
+    return np.asarray(values, dtype=float)
+
+
+def phasor(table, name):
+    values = column(table, name)
+    if not np.iscomplexobj(values):
+        raise ValueError(f"{name} is real, a complex AC vector was expected")
+    return values
+
+
+def single(table, name):
+    """The one value of an operating point."""
+    values = real(table, name)
+    if len(values) != 1 or not np.isfinite(values[0]):
+        raise ValueError(f"{name} holds {len(values)} values, not one finite value")
+    return float(values[0])
+
+
+def check_span(scale, low, high, what, step=1.0):
+    """The sweep must rise and reach both ends of the deck's analysis, the top within one step."""
+    scale = np.asarray(scale, dtype=float)
+    if scale.ndim != 1 or len(scale) < 2 or np.any(np.diff(scale) <= 0):
+        raise ValueError(f"{what} does not rise")
+    if low > 0 and not scale[0] > 0:
+        raise ValueError(f"{what} starts at {scale[0]:.4g}, not above zero")
+    if scale[0] > low and not math.isclose(scale[0], low, rel_tol=SPAN_SLACK):
+        raise ValueError(f"{what} starts at {scale[0]:.4g}, after {low:.4g}")
+    if scale[-1] * step < high and not math.isclose(scale[-1] * step, high, rel_tol=SPAN_SLACK):
+        raise ValueError(f"{what} ends at {scale[-1]:.4g}, before {high:.4g}")
+    return scale
+
+
+def level_db(response):
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise ValueError("the response is zero at some frequency")
+    return 20 * np.log10(magnitude)

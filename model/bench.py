@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from measure import post, postamp, settle, trip, waves
+from measure import post, postamp, settle, waves
 from model import decks, fit
 
 # ---------------------------------------------------------------- placements
@@ -44,8 +44,8 @@ class BenchError(Exception):
 
 def gain_at_db(table, frequency):
     """Gain of v(outp) - v(outn) at frequency, interpolated in dB against log frequency."""
-    scale = postamp.check_span(postamp.real(table, "frequency"), *decks.AC_SWEEP_HZ, "the AC sweep")
-    level = postamp.level_db(postamp.phasor(table, "v(outp)") - postamp.phasor(table, "v(outn)"))
+    scale = waves.check_span(waves.real(table, "frequency"), *decks.AC_SWEEP_HZ, "the AC sweep")
+    level = waves.level_db(waves.phasor(table, "v(outp)") - waves.phasor(table, "v(outn)"))
     if not scale[0] <= frequency <= scale[-1]:
         raise ValueError(f"{frequency:.4g} Hz lies outside the AC sweep")
     return float(np.interp(math.log10(frequency), np.log10(scale), level))
@@ -61,11 +61,11 @@ def window_swing(time, signal, window):
 
 def swing_figures(table):
     """Output and input Vpp at the small and the large source amplitude."""
-    time = postamp.real(table, "time")
-    output = postamp.real(table, "v(outp)") - postamp.real(table, "v(outn)")
-    source = postamp.real(table, "v(inp)") - postamp.real(table, "v(inn)")
+    time = waves.real(table, "time")
+    output = waves.real(table, "v(outp)") - waves.real(table, "v(outn)")
+    source = waves.real(table, "v(inp)") - waves.real(table, "v(inn)")
     time, output = settle.check_time(time, output)
-    postamp.check_span(time, 0.0, decks.SWING_RUN_S, "the transient")
+    waves.check_span(time, 0.0, decks.SWING_RUN_S, "the transient")
     small, large = decks.SWING_WINDOWS
     figures = {
         "small_in":  window_swing(time, source, small),
@@ -108,10 +108,10 @@ def staircase(table, frequency):
     A level holds its window, the amplitude at the pins, and the detector
     and replica averaged over the end of the level.
     """
-    time = postamp.real(table, "time")
-    vin = postamp.real(table, "vin")
-    env = postamp.real(table, "v(env)")
-    replica = postamp.real(table, "v(envref)")
+    time = waves.real(table, "time")
+    vin = waves.real(table, "vin")
+    env = waves.real(table, "v(env)")
+    replica = waves.real(table, "v(envref)")
     time, vin = settle.check_time(time, vin)
     windows = level_windows(frequency)
     if time[-1] < windows[-1][1] - RUN_SLACK_S:
@@ -126,16 +126,16 @@ def staircase(table, frequency):
 
 
 def comparator_rises(table, vdd):
-    time = postamp.real(table, "time")
-    cmp = postamp.real(table, "v(cmp)")
+    time = waves.real(table, "time")
+    cmp = waves.real(table, "v(cmp)")
     time, cmp = settle.check_time(time, cmp)
     return settle.crossings(time, cmp, vdd / 2, 1), settle.crossings(time, cmp, vdd / 2, -1)
 
 
 def envelope_tau(table, idle):
     """Time from the first level's start until the detector covers 1 - 1/e of its rise."""
-    time = postamp.real(table, "time")
-    env = postamp.real(table, "v(env)")
+    time = waves.real(table, "time")
+    env = waves.real(table, "v(env)")
     time, env = settle.check_time(time, env)
     start, end = level_windows(200e6)[0]
     settled = float(np.mean(env[(time >= end - decks.TRIP_WINDOW_S) & (time <= end)]))
@@ -190,9 +190,9 @@ def detector_trip(levels, rises, falls, idle, rise_v):
 
 def switching_points(table, vdd):
     """Differential input at which the output rises and at which it falls on the slow ramp."""
-    time = postamp.real(table, "time")
-    diff = postamp.real(table, "v(diff)")
-    cmp = postamp.real(table, "v(cmp)")
+    time = waves.real(table, "time")
+    diff = waves.real(table, "v(diff)")
+    cmp = waves.real(table, "v(cmp)")
     time, cmp = settle.check_time(time, cmp)
     rises = settle.crossings(time, cmp, vdd / 2, 1)
     falls = settle.crossings(time, cmp, vdd / 2, -1)
@@ -207,8 +207,8 @@ def switching_points(table, vdd):
 
 def delays(table, vdd):
     """Output delay to mid-rail after the up step and after the down step."""
-    time = postamp.real(table, "time")
-    cmp = postamp.real(table, "v(cmp)")
+    time = waves.real(table, "time")
+    cmp = waves.real(table, "v(cmp)")
     time, cmp = settle.check_time(time, cmp)
     up, down = decks.CMP_STEP_AT
     if time[-1] < decks.CMP_STEP_RUN - RUN_SLACK_S:
@@ -227,15 +227,15 @@ def delays(table, vdd):
 # ---------------------------------------------------------------- sweep results
 
 def code_of(table, vdd):
-    bits = [postamp.real(table, f"v(code{bit})") > vdd / 2 for bit in (2, 1, 0)]
+    bits = [waves.real(table, f"v(code{bit})") > vdd / 2 for bit in (2, 1, 0)]
     return 4 * bits[0] + 2 * bits[1] + bits[2]
 
 
 def placement(table, vdd, stop_s):
     """Final code, DONE time after the release (or None), and whether MISS ends high."""
-    time = postamp.real(table, "time")
-    done = postamp.real(table, "v(done)")
-    miss = postamp.real(table, "v(miss)")
+    time = waves.real(table, "time")
+    done = waves.real(table, "v(done)")
+    miss = waves.real(table, "v(miss)")
     time, done = settle.check_time(time, done)
     if time[-1] < stop_s - RUN_SLACK_S:
         raise ValueError(f"the run ends at {time[-1] * 1e9:.4g} ns, before {stop_s * 1e9:.4g} ns")
@@ -277,9 +277,9 @@ def stop_time(results, run_s=decks.SWEEP_RUN_S):
 
 def write_trace(path, table, vdd):
     """Code, DONE and VCTRL on an even grid, for the datasheet's plot."""
-    time = postamp.real(table, "time")
-    vctrl = postamp.real(table, "v(vctrl)")
-    done = postamp.real(table, "v(done)") > vdd / 2
+    time = waves.real(table, "time")
+    vctrl = waves.real(table, "v(vctrl)")
+    done = waves.real(table, "v(done)") > vdd / 2
     code = code_of(table, vdd)
     grid = np.arange(0.0, time[-1] + RUN_SLACK_S, TRACE_STEP_S)
     index = np.clip(np.searchsorted(time, grid, side="right") - 1, 0, len(time) - 1)
@@ -341,8 +341,8 @@ def characterise(folder, header, netlist, vdd):
 
     ngspice(folder, "model_trip", decks.trip(header, netlist))
     operating = waves.read(folder / decks.TRIP_OP_TABLE)
-    idle = trip.single(operating, "v(env)")
-    replica = trip.single(operating, "v(envref)")
+    idle = waves.single(operating, "v(env)")
+    replica = waves.single(operating, "v(envref)")
     if not replica > idle:
         raise ValueError(f"the replica ({replica:.4g} V) does not sit above the idle detector ({idle:.4g} V)")
     runs = {frequency: waves.read(folder / table) for frequency, table in decks.TRIP_TABLES.items()}
@@ -394,8 +394,8 @@ def model_gain_db(folder, card):
 
 def gain_of(table):
     """Gain in dB of the compiled model's operating point, output over input amplitude."""
-    amplitude = trip.single(table, "v(ifamp)")
-    output = trip.single(table, "v(outamp)")
+    amplitude = waves.single(table, "v(ifamp)")
+    output = waves.single(table, "v(outamp)")
     if not amplitude > 0 or not output > 0:
         raise ValueError("the compiled model gives no output")
     return 20 * math.log10(output / amplitude)

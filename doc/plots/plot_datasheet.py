@@ -18,7 +18,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from measure import waves  # noqa: E402
-from measure.postamp import level_db, phasor, real  # noqa: E402
+from measure.waves import level_db, phasor, real  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
