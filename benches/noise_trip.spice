@@ -51,6 +51,9 @@ XMbuf  ib_buf ib_buf VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.6
 * ----------------------------------------------------------------- device under test
 Xamp   VDD    0      inp inn outp outn igm iout offp offn offp offn postamp
 Xdiv   outp   outn   0 bench_divider
+* output wiring as at the top level
+XCwp   outp   0      cparasitic c=20f
+XCwn   outn   0      cparasitic c=20f
 Xrssi  VDD    0      outp outn env envref ib_rssi rssi
 Xcmp   VDD    0      env envref cmp ib_cmp comparator
 

@@ -43,6 +43,9 @@ Vinjn  injn   0      dc 0 ac 0.5 180
 * -----------------------------------------------------------------------------
 
 Xdiv   outp   outn   0 bench_divider
+* output wiring as at the top level
+XCwp   outp   0      cparasitic c=20f
+XCwn   outn   0      cparasitic c=20f
 Xrssi  VDD    0 outp outn env envref ib_rssi rssi
 Xcmp   VDD    0 env envref cmp ib_cmp comparator
 

@@ -20,6 +20,9 @@ Rsrcn  cm     inn    100
 * ---------------------------------------------------------------- detector path
 Xamp   VDD 0 inp inn outp outn igm iout offp offn offp offn postamp
 Xdiv   outp   outn   0 bench_divider
+* output wiring as at the top level
+XCwp   outp   0      cparasitic c=20f
+XCwn   outn   0      cparasitic c=20f
 Xrssi  VDD 0 outp outn env envref ib_rssi rssi
 Xcmp   VDD 0 env envref cmp ib_cmp comparator
 XCw1   env    0      cparasitic c=20f

@@ -47,6 +47,9 @@ XMbuf  ib_buf ib_buf VDD  VDD  sg13_lv_pmos w=5u l=1u ng=1 as=1.7p  ad=1.7p  ps=
 
 * ----------------------------------------------------------------- device under test
 Xdiv   INP  INN  0    bench_divider
+* output wiring as at the top level
+XCwp   INP    0      cparasitic c=20f
+XCwn   INN    0      cparasitic c=20f
 Xrssi  VDD  0    INP  INN  ENV  ENVREF ib_rssi rssi
 Xcmp   VDD  0    ENV  ENVREF CMP ib_cmp comparator
 

@@ -29,5 +29,7 @@ XCw4 tap    VSS cparasitic c=20f
 XCw5 CODE2  VSS cparasitic c=20f
 XCw6 CODE1  VSS cparasitic c=20f
 XCw7 CODE0  VSS cparasitic c=20f
+XCw8 OUTP   VSS cparasitic c=20f
+XCw9 OUTN   VSS cparasitic c=20f
 
 .ends frontend

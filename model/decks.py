@@ -92,6 +92,8 @@ def detector(inp, inn):
     """Divider load, RSSI and comparator on inp and inn, with the top level's wire loads."""
     return f"""\
 Xdiv   {inp:<6} {inn:<6} 0 bench_divider
+XCwp   {inp:<6} 0      cparasitic c=20f
+XCwn   {inn:<6} 0      cparasitic c=20f
 Xrssi  VDD    0      {inp} {inn} env envref ib_rssi rssi
 Xcmp   VDD    0      env envref cmp ib_cmp comparator
 XCw1   env    0      cparasitic c=20f
