@@ -21,6 +21,10 @@ Rrst  rst_src RST_N 50
 
 Xdut  VDD 0 IFP IFN IREF CLK RST_N VCTRL OUTP OUTN CODE2 CODE1 CODE0 DONE MISS frontend
 
+* KLU, because the default sparse solver's pivot order took each iteration
+* 2.7 times as long at ss_cold as at tt on the same number of steps.
+.option klu
+
 .control
 save v(vdd) i(vdd) v(done) v(miss) v(code2) v(code1) v(code0) v(vctrl) v(outp) v(outn) v(xdut.env) v(xdut.envref) v(xdut.cmp)
 * The step is bounded to 100 ps. Against a 25 ps bound on the same netlist the

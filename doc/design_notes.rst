@@ -379,6 +379,20 @@ README, from its CI run.
    ``.noise`` spectra show that any hold from 125 to 250 ps gives about 5%
    less rms than ``.noise``, and the runs give 0.95 to 0.96.
 
+4.10 Sparse solver at ss_cold
+   The sweep at ss_cold took twice the CPU time of the other corners. On a
+   0.4 us slice of the sweep bench run by hand, tt and ss_cold took the same
+   number of steps and Newton iterations (18,861 and 19,069), but 155 s
+   against 429 s, and ``perf`` put about half of the ss_cold time in the
+   sparse matrix solver. The solver's pivot order follows the matrix values
+   of the first factorisation, so one corner can get a far worse fill-in.
+   With ``.option klu`` a 0.15 us slice at ss_cold took 73 s against 201 s,
+   on the same 6,886 iterations. The whole sweep with KLU took 10.2
+   CPU-minutes at tt and 9.3 at ss_cold, two runs at once on a machine
+   loaded with eight other simulations (``signoff sim`` of the extracted
+   post-amplifier before its redesign), with the same stop code, stop time
+   and power as before (4, 1.028 us, 6.824 mW at tt).
+
 5. Layout of the Post-Amplifier
 ===============================
 

@@ -229,3 +229,194 @@ slack, the output at code k+1 at ff_cold, the level of the 3.3 and 4.8 GHz
 IFs, the swing at ff_cold, the chain's headroom at the locked ss_cold corner,
 the buffer's input range at ss, 1.32 V and -40 C, and the envelope against
 noise with no signal.
+
+5. Third Round: the Drawn Post-Amplifier, the Model and the Logic
+=================================================================
+
+The whole specification had been built and signed off, with the
+post-amplifier drawn and extracted with capacitance only. Three reviewers
+with no part in the design read the circuits, benches, layout, model, logic
+and flow, and confirmed each suspected fault by a run on a clean clone. A
+netlist named below other than the one CI simulates was made for that
+review only. The findings and the runs that now cover them are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The IGM and IOUT mirror diodes sat in the loop row, and the reference
+       currents ran along a 250 um Metal2 bus past every tail, whose sources
+       sat on another part of VSS. On Magic's RC netlist at ss_cold the
+       post-amplifier drew 3.76 mA against 3.38 mA, its gain rose from 53.0
+       to 57.9 dB and its bandwidth fell to 594.9 MHz. At ss_hot the noise at
+       the rectifier input reached 31.8 mV rms against 25.
+     - serious
+     - Every mirror diode placed among its tails on their shared VSS, with
+       the reference current entering at the diode. The drawn cells are also
+       run with wire resistance outside CI.
+     - ``make rc`` (``postamp_ac`` and ``postamp_noise`` at ss_cold and
+       ss_hot on Magic's RC netlist), results in ``signoff/rc/results.md``
+   * - 16
+     - Sign-off simulates Magic's netlist with ``pre_layout=0``, which drops
+       the kit's gate-to-contact capacitance, while Magic's rules hold poly to
+       Metal1 but not poly to the contacts. With ``pre_layout=1`` the same
+       netlist gave 479 MHz at ss_cold against 618.8 MHz.
+     - serious
+     - The bandwidth is also judged on a netlist that counts that
+       capacitance once. The setting stays on the pending list as a tool
+       item.
+     - row ``postamp_bandwidth_gate`` at every corner
+   * - 17
+     - OUTP and OUTN carried no wire load at the top level or in any
+       post-amplifier bench. With 20 fF on each, the bandwidth at ss_cold fell
+       to 593.5 MHz.
+     - serious
+     - 20 fF of wiring on OUTP and OUTN at the top level and in every bench
+       that loads the post-amplifier with its next stage
+     - ``postamp_ac``, ``postamp_tran``, ``postamp_noise``, ``sweep`` and
+       the model's characterisation
+   * - 18
+     - ``bias_start`` passed with the start-up device removed, because on a
+       10 us ramp the core leaves its zero state by leakage. It read the
+       87.5 uA reference against a floor of 40 uA, where the row fails an
+       end value under 100 uA.
+     - serious
+     - The bench holds the core in its zero state with VDD up and releases
+       it, steps the supply in 100 ns and ramps it over 10 us, and reads a
+       current above 100 uA. A planted fault removes the start-up device.
+     - row ``bias_startup``, fault ``bias_no_startup``
+   * - 19
+     - The logic bench accepted a comparator sample anywhere in the two
+       periods before a tick and watched DONE for two steps. A third
+       synchroniser stage, a decision from the first stage, a synchroniser
+       on the falling edge and a DONE that fell three ticks after it rose
+       all passed.
+     - serious
+     - Comparator edges 3 ns either side of each sampling instant, DONE and
+       MISS followed for 2.4 us after they rise
+     - row ``logic_bench``, each slip run once on a copy (design notes)
+   * - 20
+     - The flow synthesised its own 34-cell netlist, while the reset test and
+       the transistor benches took the 33-cell netlist of the synthesis
+       script.
+     - minor
+     - The flow takes the simulated netlist, and the reset test also runs on
+       the routed netlist.
+     - rows ``flow_routing``, ``flow_setup``, ``flow_hold``,
+       ``logic_reset`` and ``logic_reset_routed``
+   * - 21
+     - The model's agreement was taken at 500 MHz, between the two points
+       that the fit uses. At 1.8 GHz, where the stop decision turns, the
+       model erred by 1.37 dB at tt.
+     - minor
+     - The agreement is the worst error at 300 MHz, 600 MHz and in the
+       2 mVpp transient at 500 MHz, and the error at 1.8 GHz is held by a
+       row of its own.
+     - rows ``model_agreement`` and ``model_error_1g8``
+   * - 22
+     - The logic bench read a model card that a make target had written
+       earlier, so a change of the post-amplifier never reached it.
+     - minor
+     - The logic bench fits its own card at tt in its own run.
+     - row ``logic_bench``
+   * - 23
+     - The cell had no fill blocking, so the kit's filler would add metal up
+       to 35% density around the chain.
+     - minor
+     - The kit's no-fill shapes over the signal devices, their wiring and
+       the capacitors of every drawn cell, and a note to the integrator in
+       the datasheet
+     - the kit's full DRC deck with density on every drawn cell, recorded
+       in the design notes
+   * - 24
+     - Ports were labelled on the pin purpose only, so the kit's own KLayout
+       LVS found no port names.
+     - minor
+     - Every port labelled on the pin and the text purposes
+     - the kit's KLayout LVS on every drawn cell, recorded in the design
+       notes
+   * - 25
+     - The load resistor pairs were drawn D-A-B-D with one stripe a side,
+       and the P-N couplings at the input gates (6.2 fF) and the first stage
+       (4.0 fF) exceeded the 2 fF budget.
+     - minor
+     - Interdigitated loads beside their pairs, couplings held on the
+       extracted netlist
+     - rows ``postamp_wire_balance`` and ``postamp_wire_coupling``, extracted
+       ``postamp_ac``
+
+The reviewers also found these sound: the gain under mismatch on the merged
+extracted netlist, the power figure, the reset test's unknown state, the
+constraints of the flow, its hold slack of 0.12 ns, the model's equations and
+per-corner fit, and the input pair and wiring balance of the layout.
+
+6. Fourth Round: Every Block Drawn, Extraction Bounds and Modes
+===============================================================
+
+The plan was then changed for these findings and for work beyond the
+specification: every analog block drawn, the extraction bounds of the
+layout, and two modes (monitor and threshold select). A reviewer with no part
+in the plan worked the changed plan by hand from the figures of the signed-off
+design. Findings 26, 28 and 29 concern the modes and the budget they need,
+which are planned and not yet built. Their rows are listed as not built in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Threshold codes that raised I_TH by 1.25 and 1.5 would put the 600 MHz
+       trip near 326 and 392 mVpp, above the 369 mVpp that the post-amplifier
+       gives there from the bench's 1.47 mVpp, so an IF at the band edge
+       would end in MISS.
+     - serious
+     - The threshold select only lowers the threshold (1.0, 0.9, 0.8 and
+       0.7), and code 00 is the specified one.
+     - the trip and seeded-noise benches at code 11, once the modes are
+       built
+   * - 27
+     - The bound with ``pre_layout=1`` keeps 0.77 of the nominal bandwidth,
+       so 600 MHz on it needs about 775 MHz nominal, and current cannot buy
+       that within the power limit. The bound also counts the poly-to-Metal1
+       part twice.
+     - serious
+     - The bandwidth is judged with the gate-to-contact capacitance counted
+       once, and bought with capacitance: shared diffusion, compact pairs,
+       short drain wires.
+     - row ``postamp_bandwidth_gate``
+   * - 28
+     - The monitor timing table gave DONE falling 1000 ns after the first
+       low sample, where four samples in a row span 750 ns.
+     - serious
+     - DONE falls at the tick of the fourth low sample, and rises exactly
+       (8 - j) x 250 ns later for in-band code j.
+     - ``logic_bench`` with the monitor sequences, once the modes are built
+   * - 29
+     - The monitor logic, the added start-up cases, threshold codes and
+       drawn cells take CI past 180 CPU-minutes.
+     - serious
+     - Every addition counted, 10% of the budget kept in reserve, savings
+       first, and the mode runs in CI at tt only
+     - CI CPU-minutes in the README
+   * - 30
+     - A circuit fault that patches only the schematic of a drawn block never
+       reaches its bench, which simulates the unpatched extraction.
+     - minor
+     - A circuit fault in a drawn block patches the schematic, rebuilds the
+       layout from it and extracts it again.
+     - fault ``postamp_output_tail`` (its build step draws and extracts the
+       patched cell); ``buffer_miller_cap`` and ``bias_no_startup`` patch
+       schematics of blocks that are not drawn yet
