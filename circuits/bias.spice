@@ -51,12 +51,16 @@ XCL    core_b core_l cap_cmim w=100e-6 l=100e-6
 XRL    core_l VSS    VSS  rppd w=0.5e-6 l=142e-6
 
 * start-up
-* A weak pull-up holds kick high until M1 conducts. Kick then drags the PMOS
-* gates down and lifts the NMOS gates. MK copies M1, so kick falls to a few
-* millivolts once the core runs, and the branch then draws under 1 uA.
+* A weak pull-up holds kick high until M1 conducts. Kick then pulls M2's
+* drain to VSS, which puts the equaliser on the side that drags the PMOS
+* gates down. XML empties the 15 pF lead capacitor at the same time,
+* because its charge would otherwise lift M2's drain for about 3 us after
+* kick falls and turn the core off again. MK copies M1, so kick falls to a
+* few millivolts once the core runs, and the branch then draws under 1 uA.
 XPK    kick   VSS    VDD    VDD  sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMK    kick   core_a VSS    VSS  sg13_lv_nmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XMS    core_g kick   core_a VSS  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS    core_b kick   VSS    VSS  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML    core_l kick   VSS    VSS  sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * constant-gm output, about fifteen times the core current
 XP3    IGM    core_g VDD    VDD  sg13_lv_pmos w=93u l=6u ng=15 as=18.6p ad=18.6p ps=105.2u pd=105.2u

@@ -152,6 +152,32 @@ README, from its CI run.
    input bias resistors were raised to 330 kohm (corner 120 kHz) to win back
    0.5 mV of rectifier noise.
 
+1.17 Zero state held by the equaliser
+   Held in its zero state with VDD up and released, the core started in
+   0.20 us at tt even with the start-up device XMS removed, because the
+   bench had left M2's drain low and the drain equaliser then drags the PMOS
+   gates down by itself. With M2's drain high the equaliser holds the PMOS
+   gates at VDD instead, and that zero state is stable without a start-up
+   device. The bench therefore also holds M2's drain at VDD before the
+   release. From there the first cut's XMS (kick to the NMOS gates) took
+   4.12 us at tt (``bias_start``, release case), because its current into
+   M1 let MK pull kick down after a few microamperes, and M2 then needed
+   about 3 us to pull its drain down across the 15 pF lead capacitor. XMS
+   now pulls M2's drain to VSS directly, which started the core in 0.20 us
+   at tt.
+
+1.18 Lead capacitor charge after the kick
+   With XMS on M2's drain the release case took 3.74 us at ss_hot. XMS
+   pulled the drain down, the 15 pF lead capacitor took its lower plate to
+   about -1 V, and once kick fell that plate recovered through the 74 kohm
+   resistor and lifted M2's drain for about 3 us. The equaliser then turned
+   the core off again, kick rose and the cycle repeated three times. A
+   second device, XML, now holds the lower plate at VSS while kick is high,
+   so the capacitor is empty when kick falls. The latest of the three cases
+   is now 0.28, 0.81, 0.69 and 0.12 us at tt, ss_hot, ss_cold and ff_cold
+   (``bias_start``, post-amplifier extracted), and the release case without
+   XMS (fault ``bias_no_startup``) never starts within its 10 us at tt.
+
 2. RSSI and Comparator
 ======================
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# postamp.py  post-amplifier and bias start-up figures
+# postamp.py  post-amplifier figures
 # =============================================================================
 
 import argparse
@@ -15,14 +15,11 @@ AC_TABLE     = "postamp_ac.txt"
 OP_TABLE     = "postamp_ac_op.txt"
 TRAN_TABLE   = "postamp_tran.txt"
 LOOP_TABLE   = "postamp_loop.txt"
-START_TABLE  = "bias_start.txt"
 NOISE_TABLE  = "postamp_noise_out.txt"
 NOISE_FIGURE = "noise_mv"
 RECT_TABLE   = "postamp_noise_rect.txt"
 RECT_FIGURE  = "rect_noise_mv"
 NOISE_PAIRS  = [(NOISE_FIGURE, NOISE_TABLE), (RECT_FIGURE, RECT_TABLE)]
-GM_TAIL      = "i(vsgm)"
-OUT_TAIL     = "i(vsout)"
 
 # ---------------------------------------------------------------- bench sweeps
 AC_SWEEP_HZ    = (1e5, 2e10)
@@ -30,15 +27,11 @@ LOOP_SWEEP_HZ  = (1.0, 1e10)
 NOISE_SWEEP_HZ = (1e5, 2e10)
 NOISE_STEP     = 10 ** (1 / 20)   # dec 20 stops at the last point under 2e10
 TRAN_RUN_S     = 60e-9
-START_RUN_S    = 25e-6
 
 # ---------------------------------------------------------------- figure definitions
 BANDWIDTH_DB    = 3.0
 SWING_WINDOW_S  = (44e-9, 60e-9)   # last eight cycles at 500 MHz
 LOOP_REPORT_HZ  = 10.0
-SUPPLY_SHARE    = 0.9
-TAIL_BAND       = 0.1
-TAIL_MIN_A      = {"constant-gm": 40e-6, "IREF": 10e-6}   # about half of each reference at tt
 NOISE_REPORT_HZ = 100e6
 
 
@@ -124,59 +117,6 @@ def loop_figures(table):
     return {"pm_deg": crossing.margin_deg}, [line]
 
 
-# ---------------------------------------------------------------- bias start-up
-
-def band_entry(time, tail, instant):
-    """First time from instant on that tail lies within TAIL_BAND of its last value."""
-    miss = np.abs(tail - tail[-1]) / tail[-1]
-    if settle.value_at(time, miss, instant) <= TAIL_BAND:
-        return instant
-    later = time > instant
-    window_time = np.concatenate([[instant], time[later]])
-    window_miss = np.concatenate([[settle.value_at(time, miss, instant)], miss[later]])
-    entries = settle.crossings(window_time, window_miss, TAIL_BAND, -1)
-    if not len(entries):
-        raise ValueError(f"the tail never comes within {TAIL_BAND:.0%} of its end value")
-    return float(entries[0])
-
-
-def start_figures(table):
-    """start_us, VDD at 90 % to the later of the two tail references entering 10 % of its end value."""
-    time = waves.real(table, "time")
-    supply = waves.real(table, "v(vdd)")
-    time, supply = settle.check_time(time, supply)
-    waves.check_span(time, 0.0, START_RUN_S, "the transient")
-    tails = {"constant-gm": settle.check_time(time, waves.real(table, GM_TAIL))[1],
-             "IREF":        settle.check_time(time, waves.real(table, OUT_TAIL))[1]}
-
-    for name, tail in tails.items():
-        if tail[-1] < TAIL_MIN_A[name]:
-            raise ValueError(f"the {name} reference ends at {tail[-1] * 1e6:.4g} uA, "
-                             f"under {TAIL_MIN_A[name] * 1e6:.4g} uA")
-    if not supply[-1] > 0:
-        raise ValueError("the supply ends at zero")
-    rises = settle.crossings(time, supply, SUPPLY_SHARE * supply[-1], +1)
-    if not len(rises):
-        raise ValueError(f"VDD never rises through {SUPPLY_SHARE:.0%} of its end value")
-    instant = float(rises[0])
-
-    entries = {}
-    for name, tail in tails.items():
-        try:
-            entries[name] = band_entry(time, tail, instant)
-        except ValueError as error:
-            raise ValueError(f"{name} tail: {error}") from None
-
-    lines = [f"VDD at {SUPPLY_SHARE:.0%} at {instant * 1e6:.6g} us"]
-    for name, tail in tails.items():
-        lines.append(f"{name} tail ends at {tail[-1] * 1e6:.6g} uA, "
-                     f"within {TAIL_BAND:.0%} from {entries[name] * 1e6:.6g} us")
-    halves = settle.crossings(time, tails["constant-gm"], tails["constant-gm"][-1] / 2, +1)
-    if len(halves):
-        lines.append(f"constant-gm tail reaches half its end value at {halves[0] * 1e6:.6g} us")
-    return {"start_us": (max(entries.values()) - instant) * 1e6}, lines
-
-
 # ---------------------------------------------------------------- output noise
 
 def integrate_power(frequency, power):
@@ -231,15 +171,13 @@ def measure(mode, folder, noise_tables=None):
         return tran_figures(waves.read(folder / TRAN_TABLE))
     if mode == "loop":
         return loop_figures(waves.read(folder / LOOP_TABLE))
-    if mode == "start":
-        return start_figures(waves.read(folder / START_TABLE))
     pairs = noise_tables or NOISE_PAIRS
     return noise_figures([(name, waves.read(folder / path)) for name, path in pairs])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.postamp")
-    parser.add_argument("mode", choices=["ac", "tran", "loop", "start", "noise"])
+    parser.add_argument("mode", choices=["ac", "tran", "loop", "noise"])
     parser.add_argument("--table", nargs=2, action="append", metavar=("FIGURE", "FILE"),
                         help="noise: integrate FILE into FIGURE, repeatable (default "
                              + ", ".join(f"{name} {path}" for name, path in NOISE_PAIRS) + ")")

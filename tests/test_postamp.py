@@ -1,5 +1,5 @@
 # =============================================================================
-# test_postamp.py  post-amplifier and bias figures on known signals
+# test_postamp.py  post-amplifier figures on known signals
 # =============================================================================
 
 import math
@@ -198,66 +198,6 @@ def test_loop_under_unity_fails():
         postamp.loop_figures(loop_table(two_pole(0.5, 1e4, 1e9)))
 
 
-# ---------------------------------------------------------------- bias start-up
-
-START_TIME = np.arange(0, 25e-6 + 1e-12, 5e-9)
-
-
-def ramp(start, end, top):
-    return top * np.clip((START_TIME - start) / (end - start), 0, 1)
-
-
-def start_table(gm_tail, out_tail, supply_ramp=10e-6):
-    return {"time": START_TIME, "v(vdd)": ramp(0, supply_ramp, 1.2),
-            postamp.GM_TAIL: gm_tail, postamp.OUT_TAIL: out_tail}
-
-
-@pytest.mark.parametrize("late", ["gm", "out"])
-def test_later_tail_sets_start(late):
-    # a tail ramped from 9.5 to 10.5 us enters 10 % at 10.4 us, the other at 9.9 us
-    slow = ramp(9.5e-6, 10.5e-6, 400e-6)
-    fast = ramp(9.0e-6, 10.0e-6, 500e-6)
-    tables = (slow, fast) if late == "gm" else (fast, slow)
-    figures, lines = postamp.start_figures(start_table(*tables))
-    assert figures["start_us"] == pytest.approx(1.4, abs=2e-3)
-    assert not any(" = " in line for line in lines)
-
-
-def test_start_counts_from_the_supply():
-    # a 5 us ramp puts VDD at 90 % at 4.5 us
-    figures, _ = postamp.start_figures(start_table(ramp(5e-6, 6e-6, 300e-6), ramp(1e-6, 2e-6, 300e-6), 5e-6))
-    assert figures["start_us"] == pytest.approx(1.4, abs=2e-3)
-
-
-def test_tails_already_in_band_give_zero():
-    figures, _ = postamp.start_figures(start_table(ramp(2e-6, 8e-6, 400e-6), ramp(3e-6, 8.5e-6, 500e-6)))
-    assert figures["start_us"] == 0
-
-
-def test_overshoot_enters_on_the_way_up():
-    tail = ramp(9.5e-6, 10.5e-6, 800e-6) - ramp(10.5e-6, 12e-6, 400e-6)
-    figures, _ = postamp.start_figures(start_table(tail, ramp(0, 1e-6, 500e-6)))
-    assert figures["start_us"] == pytest.approx(0.95, abs=2e-3)
-
-
-@pytest.mark.parametrize("weak, limit", [("gm", "under 40 uA"), ("out", "under 10 uA")])
-def test_low_end_value_fails(weak, limit):
-    good, low = ramp(9e-6, 10e-6, 400e-6), ramp(9e-6, 10e-6, 8e-6)
-    tables = (low, good) if weak == "gm" else (good, low)
-    with pytest.raises(ValueError, match=limit):
-        postamp.start_figures(start_table(*tables))
-
-
-def test_flat_supply_or_short_run_fails():
-    table = start_table(ramp(9e-6, 10e-6, 400e-6), ramp(9e-6, 10e-6, 400e-6))
-    table["v(vdd)"] = np.full_like(START_TIME, 1.2)
-    with pytest.raises(ValueError, match="never rises"):
-        postamp.start_figures(table)
-    table = start_table(ramp(9e-6, 10e-6, 400e-6), ramp(9e-6, 10e-6, 400e-6))
-    with pytest.raises(ValueError, match="ends at"):
-        postamp.start_figures({name: values[:4000] for name, values in table.items()})
-
-
 # ---------------------------------------------------------------- output noise
 
 NOISE_FREQUENCY = sweep(1e5, 2e10, 20)
@@ -304,8 +244,6 @@ def write_all(folder):
     write_table(folder / postamp.OP_TABLE, [("vdd", 1.2), ("i(vsupa)", 4e-3), ("i(vsubi)", 1e-4)])
     write_table(folder / postamp.TRAN_TABLE, list(tran_table().items()))
     write_table(folder / postamp.LOOP_TABLE, list(loop_table(two_pole(80, 1e4, 1e9)).items()))
-    write_table(folder / postamp.START_TABLE,
-                list(start_table(ramp(9.5e-6, 10.5e-6, 400e-6), ramp(9e-6, 10e-6, 500e-6)).items()))
     write_noise(folder / postamp.NOISE_TABLE, 1e-7)
     write_noise(folder / postamp.RECT_TABLE, 3e-8)
 
@@ -316,7 +254,6 @@ def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
         "ac":    {"gain_db": band_pass_answer()[0], "bw_mhz": band_pass_answer()[1] / 1e6},
         "tran":  {"swing_mvpp": 600},
         "loop":  {"pm_deg": two_pole_margin(80, 1e4, 1e9)},
-        "start": {"start_us": 1.4},
         "noise": {"noise_mv": flat_noise_mv(1e-7), "rect_noise_mv": flat_noise_mv(3e-8)},
     }
     for mode, answers in expected.items():
@@ -358,7 +295,7 @@ def test_second_noise_table_by_name(tmp_path, monkeypatch, capsys):
 
 
 TABLES = [("ac", postamp.AC_TABLE), ("ac", postamp.OP_TABLE), ("tran", postamp.TRAN_TABLE),
-          ("loop", postamp.LOOP_TABLE), ("start", postamp.START_TABLE), ("noise", postamp.NOISE_TABLE),
+          ("loop", postamp.LOOP_TABLE), ("noise", postamp.NOISE_TABLE),
           ("noise", postamp.RECT_TABLE)]
 
 
@@ -374,7 +311,7 @@ def test_damaged_table_fails(tmp_path, monkeypatch, capsys, mode, name, kind):
 @pytest.mark.parametrize("mode, table, vector", [
     ("ac", postamp.AC_TABLE, "v(outn)"), ("ac", postamp.OP_TABLE, "i(vsubi)"),
     ("tran", postamp.TRAN_TABLE, "v(inn)"), ("loop", postamp.LOOP_TABLE, "v(fbp)"),
-    ("start", postamp.START_TABLE, postamp.OUT_TAIL), ("noise", postamp.NOISE_TABLE, "onoise_spectrum"),
+    ("noise", postamp.NOISE_TABLE, "onoise_spectrum"),
     ("noise", postamp.RECT_TABLE, "onoise_spectrum"),
 ])
 def test_missing_vector_fails(tmp_path, monkeypatch, capsys, mode, table, vector):
