@@ -31,7 +31,8 @@ RUN_SLACK_S   = 1e-12
 # ---------------------------------------------------------------- characterisation
 SETTLED_SHARE    = 1 - 1 / math.e
 TRIP_CHECK_SHARE = 0.02
-GAIN_CHECK_HZ    = 500e6
+AGREEMENT_POINTS = ("300mhz", "600mhz", "tran")    # model_agreement, the worst of these
+POINT_NAMES      = {"300mhz": "300 MHz", "600mhz": "600 MHz", "1g8": "1.8 GHz", "tran": "2 mVpp at 500 MHz"}
 
 CPU_S = {}                   # ngspice CPU time of each deck
 
@@ -334,10 +335,13 @@ def characterise(folder, header, netlist, vdd):
     ngspice(folder, "model_postamp_ac", decks.postamp_ac(header, netlist))
     ac = waves.read(folder / decks.AC_TABLE)
     shape, _ = postamp.ac_figures(ac)
-    gain_500 = gain_at_db(ac, GAIN_CHECK_HZ)
+    fit_levels = [gain_at_db(ac, frequency) for frequency in fit.FIT_HZ]
+    transistor_db = {point: gain_at_db(ac, frequency) for point, (_, frequency) in decks.MODEL_GAIN_POINTS.items()
+                     if point != "tran"}
 
     ngspice(folder, "model_postamp_swing", decks.postamp_swing(header, netlist))
     swing = swing_figures(waves.read(folder / decks.SWING_TABLE))
+    transistor_db["tran"] = 20 * math.log10(swing["small_out"] / decks.SWING_LOW)
 
     ngspice(folder, "model_trip", decks.trip(header, netlist))
     operating = waves.read(folder / decks.TRIP_OP_TABLE)
@@ -360,7 +364,8 @@ def characterise(folder, header, netlist, vdd):
         rises, falls = comparator_rises(table, vdd)
         trips[frequency], used[frequency] = detector_trip(staircase(table, frequency), rises, falls, idle, rise_v)
     return {
-        "gain_db": shape["gain_db"], "f3db": shape["bw_mhz"] * 1e6, "gain_500_db": gain_500,
+        "gain_db": shape["gain_db"], "f3db": shape["bw_mhz"] * 1e6, "fit_levels": fit_levels,
+        "transistor_db": transistor_db,
         "swing": swing, "idle": idle, "levels": used, "trips": trips,
         "tau_env": tau, "rise_v": rise_v, "fall_v": fall_v, "delay_up": delay_up, "delay_down": delay_down,
     }
@@ -373,10 +378,11 @@ def parameters_of(blocks):
     idle = blocks["idle"]
     law = fit.law_fit([level["amplitude"] for level in levels], [level["env"] - idle for level in levels])
     replica = float(np.mean([level["replica"] for level in levels])) - idle
+    gain_db, npole, pole_hz, _ = fit.rolloff_fit(fit.FIT_HZ, blocks["fit_levels"])
     return {
-        "gain_db": blocks["gain_db"],
-        "f3db":    blocks["f3db"],
-        "npole":   fit.NPOLE,
+        "gain_db": gain_db,
+        "f3db":    fit.f3db_of(npole, pole_hz),
+        "npole":   npole,
         "swing":   blocks["swing"]["large_out"],
         "rssi_fc": corner,
         "trip":    blocks["trips"][low_hz] * fit.lowpass(low_hz, corner),
@@ -388,8 +394,23 @@ def parameters_of(blocks):
 
 
 def model_gain_db(folder, card):
+    """The compiled model's gain at each of the agreement points, in dB."""
     ngspice(folder, "model_gain", decks.model_gain(card))
-    return gain_of(waves.read(folder / decks.MODEL_GAIN_TABLE))
+    return {point: gain_of(waves.read(folder / table)) for point, table in decks.MODEL_GAIN_TABLES.items()}
+
+
+def gain_errors(model_db, transistor_db):
+    """Model less transistors at each point, in dB."""
+    missing = sorted(set(decks.MODEL_GAIN_POINTS) - set(model_db) | set(decks.MODEL_GAIN_POINTS) - set(transistor_db))
+    if missing:
+        raise ValueError(f"no gain at {', '.join(missing)}")
+    return {point: model_db[point] - transistor_db[point] for point in decks.MODEL_GAIN_POINTS}
+
+
+def agreement(errors):
+    """The worst magnitude over AGREEMENT_POINTS, and the point that gives it."""
+    worst = max(AGREEMENT_POINTS, key=lambda point: abs(errors[point]))
+    return abs(errors[worst]), worst
 
 
 def gain_of(table):
@@ -434,8 +455,14 @@ def run(folder):
 
     lines = []
     swing = blocks["swing"]
-    lines.append(f"post-amplifier {blocks['gain_db']:.6g} dB, -3 dB at {blocks['f3db'] / 1e6:.6g} MHz, "
-                 f"{blocks['gain_500_db']:.6g} dB at 500 MHz; model {model_db:.6g} dB at 500 MHz")
+    errors = gain_errors(model_db, blocks["transistor_db"])
+    worst_error, worst_point = agreement(errors)
+    lines.append(f"post-amplifier {blocks['gain_db']:.6g} dB, -3 dB at {blocks['f3db'] / 1e6:.6g} MHz; "
+                 f"model {parameters['gain_db']:.6g} dB with {parameters['npole']:g} poles, "
+                 f"-3 dB at {parameters['f3db'] / 1e6:.6g} MHz")
+    lines.append("model less post-amplifier: " + ", ".join(
+        f"{errors[point]:+.3f} dB at {POINT_NAMES[point]}" for point in decks.MODEL_GAIN_POINTS)
+        + f"; the agreement is taken at {POINT_NAMES[worst_point]}")
     lines.append(f"post-amplifier output {swing['small_out'] * 1e3:.6g} mVpp for {swing['small_in'] * 1e3:.6g} mVpp, "
                  f"{swing['large_out'] * 1e3:.6g} mVpp for {swing['large_in'] * 1e3:.6g} mVpp at 500 MHz")
     lines.append(f"detector idle {blocks['idle']:.6g} V, comparator switches at {blocks['rise_v'] * 1e3:+.4g} and "
@@ -454,7 +481,9 @@ def run(folder):
 
     figures = {
         "misplaced":          misplaced(results, no_band),
-        "gain_error_db":      abs(model_db - blocks["gain_500_db"]),
+        "gain_error_db":      worst_error,
+        "gain_error_1g8_db":  abs(errors["1g8"]),
+        "model_npole":        parameters["npole"],
         "model_gain_db":      parameters["gain_db"],
         "model_f3db_mhz":     parameters["f3db"] / 1e6,
         "model_swing_mvpp":   parameters["swing"] * 1e3,

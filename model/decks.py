@@ -18,7 +18,8 @@ TRIP_OP_TABLE    = "model_trip_op.txt"
 TRIP_TABLES      = {200e6: "model_trip200.txt", 600e6: "model_trip600.txt"}
 CMP_RAMP_TABLE   = "model_cmp_ramp.txt"
 CMP_STEP_TABLE   = "model_cmp_step.txt"
-MODEL_GAIN_TABLE = "model_gain.txt"
+MODEL_GAIN_TABLES = {"300mhz": "model_gain_300mhz.txt", "600mhz": "model_gain_600mhz.txt",
+                     "1g8": "model_gain_1g8.txt", "tran": "model_gain_tran.txt"}
 
 # ---------------------------------------------------------------- post-amplifier runs
 AC_SWEEP_HZ   = (1e5, 2e10)
@@ -54,7 +55,10 @@ RELEASE_S    = 50e-9
 SWEEP_RUN_S  = 2.4e-6
 SWEEP_STEP_S = 2e-9
 MODEL_GAIN_AMPLITUDE = 10e-6
-MODEL_GAIN_HZ        = 500e6
+# point: (IF amplitude in Vpp, frequency in Hz); the transient point is the
+# swing run's 2 mVpp at 500 MHz, limiter included
+MODEL_GAIN_POINTS = {"300mhz": (MODEL_GAIN_AMPLITUDE, 300e6), "600mhz": (MODEL_GAIN_AMPLITUDE, 600e6),
+                     "1g8": (MODEL_GAIN_AMPLITUDE, 1.8e9), "tran": (SWING_LOW, SWING_HZ)}
 
 
 def preamble(title, header, netlist):
@@ -227,21 +231,24 @@ XCw    CMP    0      cparasitic c=20f
 # ---------------------------------------------------------------- compiled model
 
 def model_gain(card):
-    """The compiled model's output amplitude at a small input at 500 MHz."""
-    return f"""model_gain compiled model at a small input
+    """The compiled model's output amplitude at each of MODEL_GAIN_POINTS."""
+    runs = []
+    for point, (amplitude, frequency) in MODEL_GAIN_POINTS.items():
+        runs += [f"alter vamp dc = {amplitude:g}", f"alter vfreq dc = {frequency / 1e9:g}", "op",
+                 f"wrdata {MODEL_GAIN_TABLES[point]} v(ifamp) v(outamp)"]
+    return f"""model_gain compiled model at the agreement points
 {card}
 Vdd    vdd    0      1.2
 Vamp   ifamp  0      dc {MODEL_GAIN_AMPLITUDE:g}
-Vfreq  iffreq 0      dc {MODEL_GAIN_HZ / 1e9:g}
+Vfreq  iffreq 0      dc 0.5
 Nfe    ifamp  iffreq cmp outamp env vdd 0 frontend_fit
 .control
 pre_osdi {OSDI}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-shell rm -f {MODEL_GAIN_TABLE}
-op
-wrdata {MODEL_GAIN_TABLE} v(ifamp) v(outamp)
+shell rm -f {" ".join(MODEL_GAIN_TABLES.values())}
+""" + "\n".join(runs) + """
 .endc
 .end
 """

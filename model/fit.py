@@ -7,13 +7,66 @@ import re
 
 import numpy as np
 
-# ---------------------------------------------------------------- fixed choices
-# Six equal poles, one for each stage of the chain. With the gain and the
-# -3 dB point fitted, fewer poles leave the model up to 8 dB above the
-# extracted post-amplifier at 1.8 GHz, where the code above the in-band one sits.
-NPOLE = 6
+# ---------------------------------------------------------------- roll-off fit
+# The post-amplifier's gain is fitted as npole equal poles at pole_hz, with
+# both taken from these points of its AC sweep. The points at which the model
+# is judged (300 MHz, 500 MHz, 600 MHz and 1.8 GHz) are left out of the fit.
+FIT_HZ      = (50e6, 100e6, 200e6, 400e6, 800e6, 1.0e9, 1.25e9, 1.5e9, 2.2e9, 2.7e9)
+NPOLE_GRID  = np.arange(1.0, 20.0 + 1e-9, 0.125)
+POLE_GRID   = np.logspace(math.log10(0.3e9), math.log10(30e9), 401)
+WORST_FIT_DB = 1.0
 
 PARAMETERS = ("gain_db", "f3db", "npole", "swing", "rssi_fc", "trip", "law", "tau_env", "hyst", "t_cmp")
+
+
+def rolloff_db(frequency, npole, pole_hz):
+    """Level of npole equal poles at pole_hz, in dB, against DC."""
+    return -10 * npole * np.log10(1 + (np.asarray(frequency, dtype=float) / pole_hz) ** 2)
+
+
+def f3db_of(npole, pole_hz):
+    return pole_hz * math.sqrt(2 ** (1 / npole) - 1)
+
+
+def search(frequency, level_db, npoles, poles):
+    """(gain_db, npole, pole_hz, worst error) over every pair of the two grids."""
+    best = None
+    for npole in npoles:
+        residual = level_db[None, :] - rolloff_db(frequency[None, :], npole, poles[:, None])
+        gain = (residual.max(axis=1) + residual.min(axis=1)) / 2
+        worst = (residual.max(axis=1) - residual.min(axis=1)) / 2
+        index = int(np.argmin(worst))
+        if best is None or worst[index] < best[3]:
+            best = (float(gain[index]), float(npole), float(poles[index]), float(worst[index]))
+    return best
+
+
+def rolloff_fit(frequency, level_db):
+    """gain_db, npole and pole_hz with the least worst error over the points, and that error.
+
+    The grid is searched whole, and the gain of each pole pair is the one that
+    centres its errors, so the fit takes no starting guess.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    level_db = np.asarray(level_db, dtype=float)
+    if frequency.shape != level_db.shape or len(frequency) < 4:
+        raise ValueError("the roll-off fit needs at least four points")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(level_db)):
+        raise ValueError("the roll-off points must rise in frequency and have finite levels")
+
+    best = search(frequency, level_db, NPOLE_GRID, POLE_GRID)
+    for edge, grid in ((best[1], NPOLE_GRID), (best[2], POLE_GRID)):
+        if edge in (grid[0], grid[-1]):
+            raise ValueError(f"the roll-off fit ends on the edge of its grid ({edge:.4g})")
+
+    # a finer grid around the best point of the coarse one
+    step = NPOLE_GRID[1] - NPOLE_GRID[0]
+    ratio = POLE_GRID[1] / POLE_GRID[0]
+    best = search(frequency, level_db, best[1] + np.linspace(-step, step, 33),
+                  best[2] * ratio ** np.linspace(-1, 1, 65))
+    if best[3] > WORST_FIT_DB:
+        raise ValueError(f"the roll-off fit leaves {best[3]:.3g} dB at its own points, over {WORST_FIT_DB:g} dB")
+    return best
 
 
 # ---------------------------------------------------------------- RSSI

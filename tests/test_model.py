@@ -113,6 +113,74 @@ def test_gain_at_refuses_short_sweep():
         bench.gain_at_db(table, 500e6)
 
 
+# ---------------------------------------------------------------- roll-off fit
+
+FIT_HZ = np.array(fit.FIT_HZ)
+
+
+@pytest.mark.parametrize("npole, pole_hz", [(6, 1.6e9), (11, 2.77e9), (3.5, 1.1e9)])
+def test_rolloff_fit_recovers_equal_poles(npole, pole_hz):
+    level = 52.0 + fit.rolloff_db(FIT_HZ, npole, pole_hz)
+    gain, found_npole, found_pole, worst = fit.rolloff_fit(FIT_HZ, level)
+    assert gain == pytest.approx(52.0, abs=0.05)
+    assert found_npole == pytest.approx(npole, abs=0.13)
+    assert found_pole == pytest.approx(pole_hz, rel=0.03)
+    assert worst < 0.05
+
+
+def test_rolloff_fit_is_judged_away_from_its_points():
+    # a chain of two different pole groups, which equal poles can only approximate
+    def chain(frequency):
+        return 51.0 + fit.rolloff_db(frequency, 2, 1.2e9) + fit.rolloff_db(frequency, 6, 3.5e9)
+    gain, npole, pole_hz, worst = fit.rolloff_fit(FIT_HZ, chain(FIT_HZ))
+    for frequency in (300e6, 500e6, 600e6, 1.8e9):
+        assert gain + fit.rolloff_db(frequency, npole, pole_hz) == pytest.approx(chain(frequency), abs=0.3)
+
+
+def test_f3db_of_equal_poles():
+    assert fit.f3db_of(1, 1e9) == pytest.approx(1e9)
+    assert 20 * math.log10(2) / 2 == pytest.approx(-fit.rolloff_db(fit.f3db_of(6, 2e9), 6, 2e9), abs=1e-9)
+
+
+def test_rolloff_fit_refuses_bad_points():
+    with pytest.raises(ValueError, match="four points"):
+        fit.rolloff_fit(FIT_HZ[:3], np.zeros(3))
+    with pytest.raises(ValueError, match="rise"):
+        fit.rolloff_fit(FIT_HZ[::-1], np.zeros(len(FIT_HZ)))
+    level = 52.0 + fit.rolloff_db(FIT_HZ, 6, 1.6e9)
+    level[3] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        fit.rolloff_fit(FIT_HZ, level)
+
+
+def test_rolloff_fit_refuses_a_shape_it_cannot_hold():
+    # a 20 dB notch at 400 MHz leaves several dB at the points
+    level = 52.0 + fit.rolloff_db(FIT_HZ, 6, 1.6e9)
+    level[3] -= 20
+    with pytest.raises(ValueError):
+        fit.rolloff_fit(FIT_HZ, level)
+
+
+# ---------------------------------------------------------------- agreement
+
+@pytest.mark.parametrize("worst", ["300mhz", "600mhz", "tran"])
+def test_agreement_is_the_worst_of_its_points(worst):
+    errors = {"300mhz": 0.2, "600mhz": -0.3, "tran": 0.1, "1g8": 2.5}
+    errors[worst] = -0.7 if worst != "tran" else 0.7
+    value, point = bench.agreement(errors)
+    assert value == pytest.approx(0.7) and point == worst
+
+
+def test_gain_errors_are_model_less_transistors():
+    model = {"300mhz": 51.5, "600mhz": 49.0, "1g8": 35.0, "tran": 44.0}
+    transistors = {"300mhz": 51.2, "600mhz": 49.4, "1g8": 34.0, "tran": 44.0}
+    errors = bench.gain_errors(model, transistors)
+    assert errors == pytest.approx({"300mhz": 0.3, "600mhz": -0.4, "1g8": 1.0, "tran": 0.0})
+    del transistors["1g8"]
+    with pytest.raises(ValueError, match="1g8"):
+        bench.gain_errors(model, transistors)
+
+
 def swing_table(small_out=0.62, large_out=1.26):
     time = np.arange(0, decks.SWING_RUN_S + 1e-15, 5e-12)
     phase = 2 * math.pi * decks.SWING_HZ * time
