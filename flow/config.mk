@@ -12,6 +12,10 @@ export VERILOG_FILES        = $(PROJECT_DIR)/rtl/sweep_logic.sv
 export SDC_FILE             = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND   = slang
 
+# The flow places the mapped netlist of flow/synth.ys (make logic) in place
+# of its own synthesis, so that the routed logic is the one simulated.
+export SYNTH_NETLIST_FILES  = $(PROJECT_DIR)/build/logic/sweep_logic.v
+
 # ---------------------------------------------------------------- corners
 # Repaired and reported at both extremes rather than at the typical corner.
 # Hold is repaired to 0.1 ns, a margin over the few tens of picoseconds by

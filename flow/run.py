@@ -13,6 +13,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from measure import logic_reset  # noqa: E402
+
 # ---------------------------------------------------------------- flow
 FLOW_DIR      = pathlib.Path(__file__).resolve().parent
 PROJECT_DIR   = FLOW_DIR.parent
@@ -24,11 +27,15 @@ WORK_FOLDERS  = ("logs", "objects", "reports", "results")
 FLOW_LOG      = "flow.log"
 FLOW_MINUTES  = 20
 MOST_CORES    = 2
+NETLIST       = PROJECT_DIR / "build" / "logic" / "sweep_logic.v"   # SYNTH_NETLIST_FILES of the config
 
 # ---------------------------------------------------------------- reports
 ROUTE_LOG     = "5_2_route.log"
 FINAL_REPORT  = "6_finish.rpt"
 FINAL_SDC     = "6_1_fill.sdc"           # the constraints the final report loads
+PLACED        = "1_2_yosys.v"
+ROUTED        = "6_final.v"
+RESET_FOLDER  = "logic_reset_routed"
 CORNERS       = ("slow", "fast")
 DERATE        = {"early": 0.95, "late": 1.05}
 CHECKS        = {"setup": "finish report_checks -path_delay max",
@@ -142,12 +149,34 @@ def measure(folder):
     return figures, lines
 
 
+def check_placed(folder, netlist=None):
+    """The flow must have placed the mapped netlist of flow/synth.ys, not one of its own synthesis."""
+    netlist = netlist or NETLIST
+    results = pathlib.Path(folder) / "results" / PLATFORM / DESIGN / VARIANT
+    placed = results / PLACED
+    if not placed.is_file() or not pathlib.Path(netlist).is_file():
+        raise OSError(f"{placed} or {netlist} is missing")
+    if placed.read_bytes() != pathlib.Path(netlist).read_bytes():
+        raise ValueError(f"the flow placed {placed}, which differs from {netlist}")
+
+
+def routed_reset(folder):
+    """The reset test of the mapped logic, run on the routed netlist."""
+    results = pathlib.Path(folder) / "results" / PLATFORM / DESIGN / VARIANT
+    work = pathlib.Path(folder) / RESET_FOLDER
+    work.mkdir(exist_ok=True)
+    figures, lines = logic_reset.figures(logic_reset.simulate(work, results / ROUTED))
+    return {"routed_unknown_outputs": figures["unknown_outputs"]}, [f"routed netlist: {line}" for line in lines]
+
+
 def run_flow(folder, cores):
     home = os.environ.get("FLOW_HOME")
     if not home:
         raise OSError("FLOW_HOME must be set")
     if folder.is_relative_to(PROJECT_DIR) and not folder.is_relative_to(PROJECT_DIR / "build"):
         raise OSError(f"the flow's work folder {folder} must lie outside the source tree or under build")
+    if not NETLIST.is_file():
+        raise OSError(f"no mapped netlist {NETLIST}; make logic writes it")
 
     # A fresh run, because make would otherwise take an earlier run's results as up to date.
     for name in WORK_FOLDERS:
@@ -187,7 +216,11 @@ def main(argv=None):
 
     try:
         notes = [] if args.reports_only else [run_flow(folder, cores)]
+        check_placed(folder)
         figures, lines = measure(folder)
+        reset_figures, reset_lines = routed_reset(folder)
+        figures.update(reset_figures)
+        lines += reset_lines
     except (OSError, ValueError) as error:
         sys.exit(f"flow: {error}")
     for line in notes + lines:

@@ -12,8 +12,9 @@ import sys
 from measure import post
 
 # ---------------------------------------------------------------- bench files
-TESTBENCH    = pathlib.Path("benches/logic_reset_tb.sv")
-NETLIST      = pathlib.Path("build/logic/sweep_logic.v")
+ROOT         = pathlib.Path(__file__).resolve().parents[1]
+TESTBENCH    = ROOT / "benches" / "logic_reset_tb.sv"
+NETLIST      = ROOT / "build" / "logic" / "sweep_logic.v"
 CELL_MODELS  = pathlib.Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
 CELL_FILES   = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 PROGRAM      = "logic_reset.vvp"

@@ -171,11 +171,48 @@ def test_missing_report_fails(tmp_path, folder):
 
 # ---------------------------------------------------------------- command
 
+def placed(tmp_path, text="module sweep_logic;\nendmodule\n"):
+    """The mapped netlist, and the flow's copy of it in the work folder."""
+    netlist = tmp_path / "sweep_logic.v"
+    netlist.write_text(text)
+    copy = tmp_path / "results" / run.PLATFORM / run.DESIGN / run.VARIANT / run.PLACED
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    return netlist, copy
+
+
 def test_reports_print_as_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    run.main(["--out", str(run_folder(tmp_path)), "--reports-only"])
+    netlist, _ = placed(run_folder(tmp_path))
+    monkeypatch.setattr(run, "NETLIST", netlist)
+    monkeypatch.setattr(run, "routed_reset", lambda folder: ({"routed_unknown_outputs": 2}, ["routed netlist: seen"]))
+    run.main(["--out", str(tmp_path), "--reports-only"])
     printed = capsys.readouterr().out.splitlines()
-    assert printed[-3:] == ["route_violations = 0", "setup_slack_ns = 24.18", "hold_slack_ns = 0.12"]
+    assert printed[-4:] == ["route_violations = 0", "setup_slack_ns = 24.18", "hold_slack_ns = 0.12",
+                            "routed_unknown_outputs = 2"]
+    assert "routed netlist: seen" in printed
+
+
+def test_placed_netlist_must_be_the_mapped_one(tmp_path):
+    netlist, copy = placed(tmp_path)
+    run.check_placed(tmp_path, netlist)
+    copy.write_text("module sweep_logic;\n  wire extra;\nendmodule\n")
+    with pytest.raises(ValueError, match="differs"):
+        run.check_placed(tmp_path, netlist)
+    copy.unlink()
+    with pytest.raises(OSError, match="missing"):
+        run.check_placed(tmp_path, netlist)
+
+
+def test_missing_placed_netlist_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    netlist, copy = placed(run_folder(tmp_path))
+    copy.unlink()
+    monkeypatch.setattr(run, "NETLIST", netlist)
+    with pytest.raises(SystemExit) as stop:
+        run.main(["--out", str(tmp_path), "--reports-only"])
+    assert stop.value.code not in (0, None)
+    assert " = " not in capsys.readouterr().out
 
 
 def test_missing_report_prints_no_figure(tmp_path, monkeypatch, capsys):
