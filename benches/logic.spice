@@ -28,7 +28,7 @@ ${source}
 
 * ---------------------------------------------------------------- logic and model
 Xlogic CLK RST_N CMP CODE2 CODE1 CODE0 DONE MISS model_logic
-Nfe    IFAMP IFFREQ CMP OUTAMP ENV VDD 0 frontend_fit
+Nfe    IFAMP IFFREQ ${model_cmp} OUTAMP ENV VDD 0 frontend_fit
 
 .control
 pre_osdi ${osdi}

@@ -733,19 +733,23 @@ code, DONE and MISS registers. Synthesis maps it onto sg13g2_stdcell with
 the kit's reset flip-flops, and the whole-circuit benches simulate it as the
 kit's transistor netlists.
 
-Three benches check it. ``logic`` runs the RTL in Icarus around the model
-with the typical card of ``model/typical.model`` and judges every placement,
-a reset in mid-sweep and after DONE or MISS, a comparator that rises between
-samples and one that falls again, and eight phases of the clock against the
-reset release, each against the timing of Section 6. ``logic_reset``
-simulates the mapped gate netlist with the kit's Verilog cell models from
-power-up, with every flip-flop unknown, and counts the output bits still
-unknown after the reset is released. ``flow`` takes the RTL through the
-kit's stock OpenROAD flow with the 32 MHz clock, repaired and timed at the
-slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% early and
-late derate, and reads the routing violations and the worst setup and hold
-slack from the flow's own reports. The flow's LVS is not run, because it
-fails as installed.
+Three benches check it. ``logic`` first fits the model's card to the
+post-amplifier, RSSI and comparator on transistors at tt in its own run,
+then runs the RTL in Icarus around the model and judges every placement, a
+reset in mid-sweep and after DONE or MISS, a comparator that rises between
+samples and one that falls again, comparator edges 3 ns either side of the
+CLK rises two and one periods before a tick, and eight phases of the clock
+against the reset release, each against the timing of Section 6. DONE and
+MISS are followed for 2.4 us after they rise. ``logic_reset`` simulates the
+mapped gate netlist with the kit's Verilog cell models from power-up, with
+every flip-flop unknown, and counts the output bits still unknown after the
+reset is released. ``flow`` places and routes that same mapped netlist with
+the kit's stock OpenROAD flow and the 32 MHz clock, repaired and timed at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% early
+and late derate. It reads the routing violations and the worst setup and
+hold slack from the flow's own reports, and runs the reset test again on
+the routed netlist. The flow's LVS is not run, because it fails as
+installed.
 
 The three benches gave the figures below in the CI run of d1f8c9b.
 

@@ -4,6 +4,7 @@
 
 import argparse
 import dataclasses
+import math
 import pathlib
 import re
 import string
@@ -13,6 +14,7 @@ import sys
 import numpy as np
 
 from measure import post, settle, waves
+from model import bench, fit
 from model.cosim import logic_subckt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -20,10 +22,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # ---------------------------------------------------------------- bench files
 DECK  = ROOT / "benches" / "logic.spice"
 MIXER = ROOT / "model" / "mixer.inc"
-CARD  = ROOT / "model" / "typical.model"
 OSDI  = ROOT / "build" / "model" / "frontend.osdi"
+CARD  = "frontend.model"      # fitted in the run folder
 LOGIC = "logic_rtl.inc"
 LOG   = "logic.log"
+CORNER = "tt"
 
 # A run takes about a second. ngspice hangs when Icarus cannot load the
 # compiled logic, so each run is stopped after this long.
@@ -40,6 +43,9 @@ RELEASE_S     = 50e-9         # start of the RST_N edge
 FBAND_GHZ     = 0.3
 IF_VPP        = 2e-3 / (1 + FBAND_GHZ ** 2)
 NONE_KIN      = 20            # code 7 at 19.2 GHz, the others further out
+FOLLOW_S      = 2.4e-6        # DONE and MISS are watched this long after they rise
+SAMPLE_SIDE_S = 3e-9          # CMP edges this far either side of a sampling instant
+SAMPLE_CLEAR_S = 1e-9         # no measured CMP edge may lie closer than this to one
 
 # ---------------------------------------------------------------- tolerances
 # The bridges and d_cosim put about 2.1 ns between a CLK or RST_N edge and the
@@ -66,10 +72,11 @@ class Run:
     resets: tuple = ()            # RST_N falls, one before each later release
     kin: int | None = None        # mixer in-band code
     amplitude: tuple = ()         # IFAMP corners (s, Vpp) in place of the mixer, IF in band
+    comparator: tuple = ()        # CMP corners (s, V) from a bench source, the model's output left open
 
     @property
     def by_comparator(self):
-        return bool(self.amplitude)
+        return bool(self.amplitude or self.comparator)
 
 
 SCENARIOS = {
@@ -82,6 +89,8 @@ SCENARIOS = {
     "comparator fall": "a CMP pulse between samples is not held, and a CMP high at its sample "
                        "and falling later stays held with DONE",
     "release phase": "steps and DONE on code 0 within their windows for 8 release phases over the CLK period",
+    "sampling instant": "CMP edges 3 ns either side of the CLK rises two and one periods before ticks 3 and 8, "
+                        "held only where CMP is high at the rise two periods before the tick",
 }
 
 
@@ -90,8 +99,34 @@ def tick_of(outcome):
 
 
 def settled_stop(release, outcome):
-    """One step past the outcome's window, so that a sweep going on would show."""
-    return release + (tick_of(outcome) + 1) * STEP_S + PERIOD_S + LAUNCH_S + 10e-9
+    """FOLLOW_S past the outcome's window, so that a sweep going on or a result dropped would show."""
+    return release + tick_of(outcome) * STEP_S + PERIOD_S + LAUNCH_S + FOLLOW_S
+
+
+def first_clock_rise(release):
+    """Middle of the first CLK rise after the middle of an RST_N rise that starts at release."""
+    first = CLOCK_DELAY_S + EDGE_S / 2
+    count = math.floor((release + EDGE_S / 2 - first) / PERIOD_S) + 1
+    return first + max(count, 0) * PERIOD_S
+
+
+def tick_edge(release, tick):
+    """The CLK rise at which a tick acts: the first after the release is counted as one, the tick the ninth."""
+    return first_clock_rise(release) + 8 * tick * PERIOD_S
+
+
+def sampling_instant(release, tick):
+    """The CLK rise whose CMP sample decides the tick, two periods before it."""
+    return tick_edge(release, tick) - 2 * PERIOD_S
+
+
+def comparator_steps(*edges):
+    """CMP between VSS and VDD with 0.2 ns edges centred on the given (time, level) pairs."""
+    points, level = [(0.0, 0.0)], 0.0
+    for instant, new in edges:
+        points += [(instant - EDGE_S / 2, level), (instant + EDGE_S / 2, new)]
+        level = new
+    return tuple(points)
 
 
 def ifamp_steps(*corners):
@@ -137,6 +172,28 @@ def runs():
     items.append(Run("fall_after_sample", "comparator fall", release + 5 * STEP_S + PERIOD_S + LAUNCH_S + 10e-9, (5,),
                      amplitude=ifamp_steps(release + 2 * STEP_S + 80e-9, release + 3 * STEP_S + 50e-9)))
 
+    # CMP edges either side of the deciding sample two periods before a tick,
+    # and of the one a period later, which a decision from the first stage
+    # or a synchroniser on the falling edge would take instead.
+    for tick in (3, 8):
+        decide = sampling_instant(release, tick)
+        later = decide + PERIOD_S
+        held = TICKS - tick
+        after = MISS if tick == TICKS else held - 1
+        for name, rise, outcome in ((f"rise_before_sample_{tick}", decide - SAMPLE_SIDE_S, held),
+                                    (f"rise_after_sample_{tick}", decide + SAMPLE_SIDE_S, after),
+                                    (f"rise_before_later_{tick}", later - SAMPLE_SIDE_S, after),
+                                    (f"rise_after_later_{tick}", later + SAMPLE_SIDE_S, after)):
+            items.append(Run(name, "sampling instant", settled_stop(release, outcome), (outcome,),
+                             comparator=comparator_steps((rise, VDD))))
+        # CMP rises after the tick before and falls next to the deciding sample.
+        start = tick_edge(release, tick - 1) + 20e-9
+        for name, fall, outcome in ((f"fall_before_sample_{tick}", decide - SAMPLE_SIDE_S, MISS),
+                                    (f"fall_after_sample_{tick}", decide + SAMPLE_SIDE_S, held),
+                                    (f"fall_after_later_{tick}", later + SAMPLE_SIDE_S, held)):
+            items.append(Run(name, "sampling instant", settled_stop(release, outcome), (outcome,),
+                             comparator=comparator_steps((start, VDD), (fall, 0.0))))
+
     # Releases in equal steps from 0.5 ns after a CLK rise to 0.5 ns before the next.
     clock_rise = CLOCK_DELAY_S + EDGE_S / 2 + PERIOD_S
     for phase in range(8):
@@ -162,8 +219,15 @@ def pwl(points):
     return " ".join(f"{instant:.9g} {value:.6g}" for instant, value in points)
 
 
-def deck(run, logic, table, card=CARD, osdi=OSDI):
-    if run.by_comparator:
+def deck(run, logic, table, card, osdi=OSDI):
+    model_output = "CMP"
+    if run.comparator:
+        source = (f"Vamp  IFAMP  0 0\n"
+                  f"Vfreq IFFREQ 0 {FBAND_GHZ}\n"
+                  f"Vcmp  cmp_src 0 pwl({pwl(run.comparator)})\n"
+                  f"Rcmp  cmp_src CMP 50")
+        model_output = "cmp_open"
+    elif run.amplitude:
         source = (f"Vamp  IFAMP  0 pwl({pwl(run.amplitude)})\n"
                   f"Vfreq IFFREQ 0 {FBAND_GHZ}")
     else:
@@ -173,11 +237,12 @@ def deck(run, logic, table, card=CARD, osdi=OSDI):
         "vdd": f"{VDD:g}", "clock_delay": f"{CLOCK_DELAY_S:.6g}",
         "clock_high": f"{PERIOD_S / 2 - EDGE_S:.6g}", "clock_period": f"{PERIOD_S:.6g}",
         "reset": pwl(reset_points(run)), "source": source, "stop": f"{run.stop_s:.9g}",
+        "model_cmp": model_output,
     }
     return string.Template(DECK.read_text()).substitute(values)
 
 
-def simulate(run, folder, card=CARD, osdi=OSDI):
+def simulate(run, folder, card, osdi=OSDI):
     """Run one scenario's deck in folder and return its table."""
     for path in (DECK, MIXER, card, osdi):
         if not pathlib.Path(path).is_file():
@@ -317,19 +382,17 @@ def expected_events(outcome):
 def allowed_outcomes(spans, release):
     """Outcomes that the sampling rule allows for the CMP high spans after a release.
 
-    The sample of tick m falls between one and two periods before the tick,
-    and the tick lies up to one period after its nominal time, so the sample
-    lies somewhere in the two periods before the nominal tick.
+    Each tick is decided by CMP at the CLK rise two periods before it. A CMP
+    edge within SAMPLE_CLEAR_S of such a rise leaves the run undecided.
     """
-    allowed = []
     for tick in range(1, TICKS + 1):
-        end = release + tick * STEP_S
-        start = end - 2 * PERIOD_S
-        if any(rise < end and fall > start for rise, fall in spans):
-            allowed.append(TICKS - tick)
-        if any(rise <= start and fall >= end for rise, fall in spans):
-            return allowed
-    return allowed + [MISS]
+        instant = sampling_instant(release, tick)
+        near = [edge for span in spans for edge in span if abs(edge - instant) < SAMPLE_CLEAR_S]
+        if near:
+            raise ValueError(f"a CMP edge lies {(near[0] - instant) * 1e9:+.2f} ns from the sample of tick {tick}")
+        if any(rise < instant < fall for rise, fall in spans):
+            return [TICKS - tick]
+    return [MISS]
 
 
 def describe(outcome):
@@ -468,7 +531,18 @@ def scenario_line(scenario, checked):
 
 # ---------------------------------------------------------------- command
 
-def measure(folder, card=CARD, osdi=OSDI):
+def fitted_card(folder):
+    """The model card fitted to the blocks on transistors at tt in this run."""
+    header, netlist, vdd, corner = bench.environment()
+    if corner != CORNER or not math.isclose(vdd, VDD):
+        raise OSError(f"the logic bench runs at {CORNER} and {VDD:g} V, not at {corner} and {vdd:g} V")
+    parameters = bench.parameters_of(bench.characterise(folder, header, netlist, vdd))
+    card = folder / CARD
+    card.write_text(fit.card(parameters, f"frontend_fit at {corner}, written by python3 -m measure.logic"))
+    return card
+
+
+def measure(folder, card, osdi=OSDI):
     (folder / LOGIC).write_text(logic_subckt(VDD))
     grouped, details = {}, []
     for run in runs():
@@ -485,16 +559,20 @@ def measure(folder, card=CARD, osdi=OSDI):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.logic")
-    parser.add_argument("--card", type=pathlib.Path, default=CARD, help="model card of frontend_fit")
     parser.add_argument("--osdi", type=pathlib.Path, default=OSDI, help="compiled front-end model")
     args = parser.parse_args(argv)
     folder = post.run_folder("logic")
 
     def compute():
-        failures, lines = measure(folder, args.card.resolve(), args.osdi.resolve())
+        try:
+            card = fitted_card(folder)
+        except bench.BenchError as error:
+            raise OSError(str(error)) from None
+        failures, lines = measure(folder, card.resolve(), args.osdi.resolve())
         for line in lines:
             print(line, file=sys.stderr)
-        return {"failures": failures}, []
+        cpu = sum(bench.CPU_S.values())
+        return {"failures": failures}, [f"ngspice CPU time {cpu:.4g} s for the characterisation"]
 
     post.publish("logic", compute)
 

@@ -233,8 +233,29 @@ def test_rise_between_windows_holds_at_next_tick():
     assert logic.allowed_outcomes([(at(520e-9), at(2e-6))], RELEASE) == [5]
 
 
-def test_rise_inside_a_window_allows_both_ticks():
-    assert logic.allowed_outcomes([(at(470e-9), at(2e-6))], RELEASE) == [6, 5]
+def test_sampling_instants_of_the_first_ticks():
+    # the first CLK rise after 50.1 ns is at 78.225 ns, and tick 2 acts 16 periods later
+    assert logic.first_clock_rise(logic.RELEASE_S) == pytest.approx(78.225e-9)
+    assert logic.tick_edge(logic.RELEASE_S, 2) == pytest.approx(578.225e-9)
+    assert logic.sampling_instant(logic.RELEASE_S, 2) == pytest.approx(515.725e-9)
+
+
+@pytest.mark.parametrize("side, outcome", [(-3e-9, 6), (3e-9, 5)])
+def test_rise_either_side_of_the_sample(side, outcome):
+    instant = logic.sampling_instant(logic.RELEASE_S, 2)
+    assert logic.allowed_outcomes([(instant + side, at(2e-6))], RELEASE) == [outcome]
+
+
+@pytest.mark.parametrize("side, outcome", [(-3e-9, logic.MISS), (3e-9, 6)])
+def test_fall_either_side_of_the_sample(side, outcome):
+    instant = logic.sampling_instant(logic.RELEASE_S, 2)
+    assert logic.allowed_outcomes([(instant - 100e-9, instant + side)], RELEASE) == [outcome]
+
+
+def test_edge_at_the_sample_is_undecided():
+    instant = logic.sampling_instant(logic.RELEASE_S, 3)
+    with pytest.raises(ValueError, match="tick 3"):
+        logic.allowed_outcomes([(instant + 0.5e-9, at(2e-6))], RELEASE)
 
 
 def test_rise_before_a_window_must_be_held():
@@ -245,8 +266,9 @@ def test_pulse_between_samples_is_not_held():
     assert logic.allowed_outcomes([(at(520e-9), at(640e-9))], RELEASE) == [logic.MISS]
 
 
-def test_pulse_across_a_window_may_be_held():
-    assert logic.allowed_outcomes([(at(520e-9), at(700e-9))], RELEASE) == [5, logic.MISS]
+def test_pulse_across_the_sample_is_held():
+    instant = logic.sampling_instant(logic.RELEASE_S, 3)
+    assert logic.allowed_outcomes([(instant - 5e-9, instant + 5e-9)], RELEASE) == [5]
 
 
 def test_comparator_run_passes():
@@ -275,7 +297,7 @@ def test_hold_before_comparator_rise_fails():
     assert failures(run, table(run, codes, done, miss, cmp=[(at(515e-9), 1)])) >= 2
 
 
-@pytest.mark.parametrize("name", [name for name, run in RUNS.items() if run.by_comparator])
+@pytest.mark.parametrize("name", [name for name, run in RUNS.items() if run.amplitude])
 @pytest.mark.parametrize("delay", [5e-9, 40e-9, 80e-9])
 def test_comparator_stimulus_keeps_its_outcome(name, delay):
     """Each designed IFAMP switch still gives one outcome if CMP follows it late."""
@@ -292,6 +314,40 @@ def test_comparator_stimulus_keeps_its_outcome(name, delay):
         spans.append((opened, run.stop_s))
     release = run.releases[0] + EDGE / 2
     assert logic.allowed_outcomes(spans, release) == [run.outcomes[0]]
+
+
+@pytest.mark.parametrize("name", [name for name, run in RUNS.items() if run.comparator])
+def test_sampling_runs_give_their_outcome(name):
+    """The CMP source of each sampling run, read as the bench reads CMP, gives its designed outcome."""
+    run = RUNS[name]
+    time = np.arange(0, run.stop_s, 0.05e-9)
+    level = np.interp(time, *zip(*run.comparator))
+    rises = logic.settle.crossings(time, level, VDD / 2, 1)
+    falls = list(logic.settle.crossings(time, level, VDD / 2, -1)) + [run.stop_s]
+    spans = list(zip(rises, falls))
+    assert logic.allowed_outcomes(spans, RELEASE) == [run.outcomes[0]]
+    instants = [logic.sampling_instant(logic.RELEASE_S, tick) + shift for tick in range(1, 9) for shift in (0, PERIOD)]
+    assert min(abs(edge - instant) for edge in np.concatenate([rises, falls[:-1]])
+               for instant in instants) == pytest.approx(3e-9, abs=0.1e-9)
+
+
+def test_sampling_runs_cover_both_instants_and_both_sides():
+    names = [name for name, run in RUNS.items() if run.comparator]
+    for tick in (3, 8):
+        for kind in ("rise_before_sample", "rise_after_sample", "rise_before_later", "rise_after_later",
+                     "fall_before_sample", "fall_after_sample"):
+            assert f"{kind}_{tick}" in names
+
+
+def test_results_are_followed_past_their_rise():
+    for run in RUNS.values():
+        if run.scenario in ("placement", "sampling instant"):
+            assert run.stop_s - (run.releases[-1] + logic.tick_of(run.outcomes[-1]) * STEP) >= 2.4e-6
+
+
+def test_sampling_deck_leaves_the_model_output_open(tmp_path):
+    text = logic.deck(RUNS["rise_after_sample_3"], tmp_path / logic.LOGIC, "table.txt", tmp_path / logic.CARD)
+    assert "Vcmp  cmp_src" in text and "Nfe    IFAMP IFFREQ cmp_open" in text
 
 
 # ---------------------------------------------------------------- scenario lines
@@ -392,15 +448,16 @@ def test_main_counts_failures(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "runs", lambda: [RUNS["placement_4"], RUNS["placement_none"]])
     monkeypatch.setattr(logic, "simulate", right)
     monkeypatch.setattr(logic, "logic_subckt", lambda vdd: "* logic\n")
+    monkeypatch.setattr(logic, "fitted_card", lambda folder: folder / logic.CARD)
     logic.main([])
     captured = capsys.readouterr()
-    assert captured.out == "failures = 0\n"
+    assert captured.out.splitlines()[-1] == "failures = 0"
     assert captured.err.startswith("placement: expected")
     assert (tmp_path / logic.LOG).is_file()
 
 
 def test_deck_has_every_placeholder_filled(tmp_path):
     for run in (RUNS["placement_4"], RUNS["rise_after_window"], RUNS["reset_mid_sweep"]):
-        text = logic.deck(run, tmp_path / logic.LOGIC, "table.txt")
+        text = logic.deck(run, tmp_path / logic.LOGIC, "table.txt", tmp_path / logic.CARD)
         assert "${" not in text and "set num_threads=1" in text
         assert ("model_mixer kin=4" in text) == (run.name == "placement_4")
