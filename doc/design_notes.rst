@@ -606,3 +606,63 @@ unless the note names another corner. Those run folders were not kept.
    Verilog deleted, ``make logic`` would find nothing to do, and the reset
    test would fail on a missing file. This was found by reading the rule,
    not in a run. Both netlists are now targets of the one rule.
+
+6.10 Roll-off of the model between and beyond its fitted points
+   Six equal poles placed at the measured -3 dB point agreed within 0.15 dB
+   at 500 MHz, which lies between the two points that the fit used, but
+   erred by 0.33 dB at 300 MHz and 1.37 dB at 1.8 GHz at tt, because the
+   chain falls faster above the band than six poles and droops more gently
+   inside it. The pole count and placement are now fitted together, for the
+   least worst error in dB over ten points of the AC sweep from 50 MHz to
+   2.7 GHz. The points at which the model is judged (300 MHz, 600 MHz, the
+   2 mVpp transient at 500 MHz, and 1.8 GHz) are not among them, and the
+   count is searched from 1 to 20, so a changed amplifier needs no new
+   choice. The errors of the model against the extracted post-amplifier
+   (``model``) are shown below, in dB, model less transistors.
+
+   ======== ===== ======= ======= ======= ==============
+   Corner   Poles 300 MHz 600 MHz 1.8 GHz 2 mVpp 500 MHz
+   ======== ===== ======= ======= ======= ==============
+   tt       11.2  +0.096  -0.071  +0.105  -0.222
+   ss_hot   12.5  +0.182  -0.080  +0.170  -0.203
+   ss_cold  11.3  +0.196  -0.105  +0.268  -0.179
+   ff_cold  9.4   +0.040  -0.057  +0.062  -0.187
+   ======== ===== ======= ======= ======= ==============
+
+   The fitted gain is the level that centres the errors, 51.80 dB at tt
+   against a peak of 52.09 dB, because the chain already droops by 0.5 dB
+   at 100 MHz. Every placement still stopped on its in-band code by
+   2.03 us at every corner.
+
+6.11 Sampling instant of the logic bench
+   The logic bench accepted a comparator sample anywhere in the two clock
+   periods before a tick and followed DONE for two steps, so four slips of
+   the logic passed it. The bench now takes each tick's decision from CMP at
+   the CLK rise two periods before the tick, places CMP edges from a bench
+   source 3 ns either side of that rise and of the rise one period later at
+   ticks 3 and 8, and follows DONE and MISS for 2.4 us. Each slip below was
+   run once as a patch on a copy of the RTL (``logic`` at tt, model card
+   fitted in the run). The patches are kept as
+   ``tests/faults/logic_*.patch``, and have no entry in the configuration,
+   where only the specified logic fault ``logic_prescale_preset`` stands.
+
+   ================================= =========================== ========
+   Slip                              Patch                       Failures
+   ================================= =========================== ========
+   third synchroniser stage          logic_sync_third_stage      13
+   decision from the first stage     logic_sync_first_stage      12
+   synchroniser on the falling edge  logic_sync_falling_edge     8
+   DONE cleared three ticks later    logic_done_cleared          30
+   ================================= =========================== ========
+
+   The unpatched RTL gave 0 failures in the same bench.
+
+6.12 Routed netlist not the simulated one
+   The OpenROAD flow synthesised the RTL itself into 34 cells, while the
+   reset test and the transistor benches take the 33 cells of
+   ``flow/synth.ys``. The flow now places that netlist
+   (``SYNTH_NETLIST_FILES``), checks that its copy is the same file, and
+   runs the reset test on its routed netlist as well. It routed with no
+   violation, 24.16 ns of setup slack at the slow corner and 0.12 ns of hold
+   slack at the fast corner, and the routed netlist left no output unknown
+   after reset (``flow`` at tt).
