@@ -176,7 +176,9 @@ README, from its CI run.
    so the capacitor is empty when kick falls. The latest of the three cases
    is now 0.28, 0.81, 0.69 and 0.12 us at tt, ss_hot, ss_cold and ff_cold
    (``bias_start``, post-amplifier extracted), and the release case without
-   XMS (fault ``bias_no_startup``) never starts within its 10 us at tt.
+   XMS (fault ``bias_no_startup``) never starts within its 10 us at tt. The
+   two devices leave the equaliser loop as it was, with 73.4, 76.5, 69.6
+   and 88.6 deg of margin at the four corners (``bias_loop``).
 
 2. RSSI and Comparator
 ======================
@@ -632,7 +634,9 @@ unless the note names another corner. Those run folders were not kept.
    The fitted gain is the level that centres the errors, 51.80 dB at tt
    against a peak of 52.09 dB, because the chain already droops by 0.5 dB
    at 100 MHz. Every placement still stopped on its in-band code by
-   2.03 us at every corner.
+   2.03 us at every corner. With the output-tail fault
+   (``postamp_output_tail``, layout rebuilt) the fit took 8.5 poles at
+   36.07 dB, and all sixteen placements ended with MISS at tt.
 
 6.11 Sampling instant of the logic bench
    The logic bench accepted a comparator sample anywhere in the two clock
