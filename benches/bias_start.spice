@@ -5,6 +5,9 @@ bias_start start-up of the constant-gm reference from its zero state
 
 .include fixture.inc
 
+* KLU, for run time (design note 4.11)
+.option klu
+
 * Each case sets these before its run.
 * rise     supply rise time, 0 for a supply at its end value from the start
 * release  end of the hold on the core, 0 for no hold

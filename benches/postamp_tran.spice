@@ -5,6 +5,9 @@ postamp_tran limited output swing of the post-amplifier at 500 MHz
 
 .include fixture.inc
 
+* KLU, for run time (design note 4.11)
+.option klu
+
 * -----------------------------------------------------------------------------
 * supply and bias
 * -----------------------------------------------------------------------------
@@ -52,7 +55,7 @@ set wr_vecnames
 
 save outp outn inp inn
 * The maximum step is bounded so that the 2 mV input at 500 MHz is resolved.
-tran 2p 60n 0 5p
+tran 2p 60n 0 10p
 wrdata postamp_tran.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -5,6 +5,9 @@ power_up detector path settling after a 10 us supply ramp
 
 .include fixture.inc
 
+* KLU, for run time (design note 4.11)
+.option klu
+
 * ---------------------------------------------------------------- supply and bias
 Vdd    VDD    0      pwl(0 0 10u {vdd})
 Xiref  IREF   0      bench_iref

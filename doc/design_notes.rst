@@ -421,6 +421,20 @@ README, from its CI run.
    post-amplifier before its redesign), with the same stop code, stop time
    and power as before (4, 1.028 us, 6.824 mW at tt).
 
+4.11 KLU in the transient benches
+   The transient benches without a ``.noise`` analysis were run with and
+   without KLU at one corner each (``signoff sim``, extracted post-amplifier
+   before its redesign). ``power_up`` at ss_cold took 7.3 s against 20.3 s
+   with the same 4.712 us, ``bias_start`` at ss_hot 24.0 s against 32.2 s
+   with the same 0.807 us, and ``postamp_tran`` at ss_cold 55.1 s against
+   71.6 s with the same 621.27 mVpp. A 10 ps step bound in place of 5 ps
+   brought ``postamp_tran`` to 35.0 s at 621.23 mVpp, which is kept. KLU
+   returns no noise vectors in ngspice, so ``postamp_noise`` and
+   ``noise_trip`` stay on the default solver. On a 1.2 us slice of the
+   ``noise_trip`` transient at tt, KLU took 89.8 s against 131.1 s on the
+   same 47,220 iterations, a saving that needs the noise analysis and the
+   transient in two runs, which was not made.
+
 5. Layout of the Post-Amplifier
 ===============================
 
