@@ -432,8 +432,12 @@ README, from its CI run.
    returns no noise vectors in ngspice, so ``postamp_noise`` and
    ``noise_trip`` stay on the default solver. On a 1.2 us slice of the
    ``noise_trip`` transient at tt, KLU took 89.8 s against 131.1 s on the
-   same 47,220 iterations, a saving that needs the noise analysis and the
-   transient in two runs, which was not made.
+   same 47,220 iterations. ``noise_trip`` is therefore a command bench of
+   two decks, the spectra on the default solver and the transient on KLU,
+   with the source's sigma, step and stop passed from the first to the
+   second. The whole bench at tt took 294 s against 455 s, with the same
+   figures to the last digit (rms ratio 0.95704, trip with noise
+   170.15 mVpp, without 197.23 mVpp).
 
 5. Layout of the Post-Amplifier
 ===============================

@@ -4,20 +4,16 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
-from measure import loop, post, settle, waves
+from measure import deck, loop, post, settle, waves
 
 # ---------------------------------------------------------------- bench files
 DECK         = pathlib.Path("benches/bias_loop.spice")
-FIXTURE      = pathlib.Path("benches/fixture.inc")
-RUN_DECK     = "bias_loop_run.sp"
-RUN_LOG      = "bias_loop_run.log"
+RUN_NAME     = "bias_loop_run"
 VOLTAGE      = "bias_loop_voltage.txt"
 CURRENT      = "bias_loop_current.txt"
 KICK         = "bias_loop_kick.txt"
@@ -67,23 +63,6 @@ def probed_cell(netlist):
     probe = [f"Vprobe {PROBED_NET} {DRIVER_NET} dc 0 ac 0",
              f"Iprobe 0 {PROBED_NET} dc 0 ac 0 pulse(0 {KICK_A:g} {KICK_START_S:g} 1n 1n {KICK_WIDTH_S:g} 1)"]
     return "\n".join(lines[:-1] + probe + lines[-1:]) + "\n"
-
-
-def run_deck(template, header, netlist, fixture):
-    """The bench deck with the kit header, the cells, the probed copy and the fixture by path."""
-    lines = template.splitlines()
-    if not lines:
-        raise ValueError("the bench deck is empty")
-    body = "\n".join(lines[1:])
-    include = f".include {FIXTURE.name}"
-    if include not in body:
-        raise ValueError(f"the bench deck has no '{include}'")
-    body = body.replace(include, f".include {fixture}")
-    return "\n".join([lines[0],
-                      f".include {header}",
-                      f".include {netlist}",
-                      probed_cell(pathlib.Path(netlist).read_text()),
-                      body]) + "\n"
 
 
 # ---------------------------------------------------------------- loop gain
@@ -177,20 +156,9 @@ def measure(folder):
 
 
 def simulate(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise OSError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    deck = run_deck(DECK.read_text(), pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(),
-                    FIXTURE.resolve())
-    (folder / RUN_DECK).write_text(deck)
-    with open(folder / RUN_LOG, "w") as log:
-        done = subprocess.run(["ngspice", "-b", RUN_DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise OSError(f"ngspice stopped with code {done.returncode}, see {folder / RUN_LOG}")
-    text = (folder / RUN_LOG).read_text()
-    if re.search(r"^\s*error", text, flags=re.M | re.I):
-        raise OSError(f"ngspice reported an error, see {folder / RUN_LOG}")
+    header, netlist = deck.kit_files()
+    text = deck.assemble(DECK, header, netlist, cells=probed_cell(netlist.read_text()))
+    deck.run(folder, RUN_NAME, text, tables=(VOLTAGE, CURRENT, KICK))
 
 
 def main(argv=None):

@@ -2,14 +2,17 @@
 # noise_trip.py  detector figures with seeded input noise
 # =============================================================================
 
+import argparse
 import math
 import pathlib
 
 import numpy as np
 
-from measure import post, postamp, settle, trip, waves
+from measure import deck, post, postamp, settle, trip, waves
 
-# ---------------------------------------------------------------- bench tables
+# ---------------------------------------------------------------- bench files
+NOISE_DECK   = pathlib.Path("benches/noise_trip.spice")
+TRAN_DECK    = pathlib.Path("benches/noise_trip_tran.spice")
 MARKS_TABLE  = "noise_trip_marks.txt"
 OUT_TABLE    = "noise_trip_out.txt"
 RECT_TABLE   = "noise_trip_rect.txt"
@@ -138,9 +141,42 @@ def measure(folder):
     return figures, lines
 
 
-def main():
+def source_settings(folder):
+    """Control settings of the transient deck, from the tables of the noise run."""
+    folder = pathlib.Path(folder)
+    marks = waves.read(folder / MARKS_TABLE)
+    hold = waves.single(marks, "v(hold)")
+    step = waves.single(marks, "v(step)")
+    stop = waves.single(marks, "v(t_second)") + waves.single(marks, "v(t_ramp)")
+    if not 0 < step <= hold / 2:
+        raise ValueError(f"{MARKS_TABLE}: the step of {step:.4g} s is not within half the hold of {hold:.4g} s")
+    sigma = sizing_density(waves.read(folder / OUT_TABLE)) / math.sqrt(2 * hold)
+    return [f"set sigma = {sigma:.9e}", f"set step = {step:.9e}", f"set stop = {stop:.9e}"]
+
+
+def simulate(folder):
+    header, netlist = deck.kit_files()
+    deck.run(folder, "noise_trip_noise", deck.assemble(NOISE_DECK, header, netlist),
+             tables=(MARKS_TABLE, OUT_TABLE, RECT_TABLE))
+    deck.run(folder, "noise_trip_tran",
+             deck.assemble(TRAN_DECK, header, netlist, settings=source_settings(folder)),
+             tables=(TRAN_TABLE,))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.noise_trip")
+    parser.add_argument("--tables-only", action="store_true",
+                        help="measure the tables already in SIGNOFF_DIR without simulating")
+    args = parser.parse_args(argv)
+
     folder = post.run_folder("noise_trip")
-    post.publish("noise_trip", lambda: measure(folder))
+
+    def compute():
+        if not args.tables_only:
+            simulate(folder)
+        return measure(folder)
+
+    post.publish("noise_trip", compute)
 
 
 if __name__ == "__main__":

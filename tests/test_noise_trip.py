@@ -49,7 +49,7 @@ def comparator(time, edges):
 
 def write_run(folder, edges, density=DENSITY, sizing_hz=100e6, sigma_scale=1.0, repeat=0):
     tables.write_table(folder / noise_trip.MARKS_TABLE, [
-        ("v(half)", VDD / 2), ("v(hold)", HOLD), ("v(t_lead)", LEAD), ("v(t_ramp)", RAMP),
+        ("v(half)", VDD / 2), ("v(hold)", HOLD), ("v(step)", HOLD / 2), ("v(t_lead)", LEAD), ("v(t_ramp)", RAMP),
         ("v(t_noise)", NOISE), ("v(t_second)", SECOND),
     ])
 
@@ -164,14 +164,14 @@ def test_comparator_high_into_the_noise_fails(tmp_path):
 def run_main(monkeypatch, folder):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     with pytest.raises(SystemExit) as stop:
-        noise_trip.main()
+        noise_trip.main(["--tables-only"])
     return stop.value.code
 
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     good_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    noise_trip.main()
+    noise_trip.main(["--tables-only"])
     out = capsys.readouterr().out
     assert "idle_rises = 0" in out
     assert f"trip_quiet_mvpp = {expected_mvpp(QUIET_INTO):.6g}" in out
@@ -210,3 +210,36 @@ def test_missing_vector_fails(tmp_path, monkeypatch, capsys):
     path.write_text(header.replace(" rect ", " other ") + "\n" + rows)
     assert run_main(monkeypatch, tmp_path) != 0
     assert " = " not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- transient settings
+
+def setting(lines, name):
+    found = [line.split("=", 1)[1] for line in lines if line.startswith(f"set {name} =")]
+    assert len(found) == 1
+    return float(found[0])
+
+
+def test_source_settings_follow_the_noise_run(tmp_path):
+    good_run(tmp_path)
+    lines = noise_trip.source_settings(tmp_path)
+    assert setting(lines, "sigma") == pytest.approx(DENSITY / math.sqrt(2 * HOLD), rel=1e-6)
+    assert setting(lines, "step") == pytest.approx(HOLD / 2, rel=1e-6)
+    assert setting(lines, "stop") == pytest.approx(SECOND + RAMP, rel=1e-6)
+
+
+def test_step_longer_than_half_the_hold_fails(tmp_path):
+    good_run(tmp_path)
+    path = tmp_path / noise_trip.MARKS_TABLE
+    header, row = path.read_text().split("\n")[:2]
+    words = row.split()
+    words[header.split().index("v(step)")] = repr(HOLD)
+    path.write_text(header + "\n" + " ".join(words) + "\n")
+    with pytest.raises(ValueError, match="half the hold"):
+        noise_trip.source_settings(tmp_path)
+
+
+def test_settings_need_the_sizing_point(tmp_path):
+    good_run(tmp_path, sizing_hz=120e6)
+    with pytest.raises(ValueError, match="not 1e"):
+        noise_trip.source_settings(tmp_path)
