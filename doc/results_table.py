@@ -16,6 +16,7 @@ import tomllib
 # so the table names what each bench really simulates.
 NETLIST = {
     "postamp_ac":    "extracted",
+    "postamp_ac_gate": "extracted, gate capacitance counted once",
     "postamp_tran":  "extracted",
     "postamp_loop":  "extracted",
     "postamp_noise": "extracted",
@@ -81,6 +82,7 @@ def main():
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--config", default="signoff/acquisition.toml")
     parser.add_argument("--format", choices=["markdown", "rst"], default="markdown")
+    parser.add_argument("--netlist", help="netlist of every row, in place of each bench's own")
     args = parser.parse_args()
     rows = entries_of(pathlib.Path(args.config), "spec")
     corners = [corner["name"] for corner in entries_of(pathlib.Path(args.config), "corner")]
@@ -103,7 +105,8 @@ def main():
         judged = row.get("corners", corners)
         cells = [cell(row, measured.get((row["name"], corner), []), corner in judged) for corner in corners]
         built = any(key[0] == row["name"] for key in measured)
-        lines.append([name, limit_text(row), *cells, netlist_of(row) if built else "not built"])
+        netlist = args.netlist or netlist_of(row)
+        lines.append([name, limit_text(row), *cells, netlist if built else "not built"])
 
     if args.format == "rst":
         print(".. list-table::")

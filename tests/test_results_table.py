@@ -98,6 +98,13 @@ def test_netlist_follows_the_bench():
     assert row(text, "power")[-1] == "transistors, post-amplifier extracted"
 
 
+def test_netlist_option_names_every_built_row():
+    code, text = table(CASE, "--netlist", "extracted with wire resistance")
+    assert code == 0
+    assert row(text, "postamp_gain")[-1] == "extracted with wire resistance"
+    assert row(text, "trip_level")[-1] == "extracted with wire resistance"
+
+
 def test_rst_table_holds_the_same_cells():
     code, text = table(CASE, "--format", "rst")
     assert code == 0
