@@ -16,6 +16,10 @@ CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {level: (layer, 25) for level, (layer, _) in METAL.items()}
+
+# The kit's filler keeps out of datatype 23 of each layer.
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 
 # ---------------------------------------------------------------- rules
 VIA_SIZE = 0.19
@@ -350,6 +354,19 @@ def tap_ring(canvas, kit, x0, y0, x1, y1):
     canvas.metal(1, left + 0.1, bottom + 0.1, left + t - 0.1, top - 0.1)
     canvas.metal(1, right - t + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
     return (left, bottom, right, top)
+
+
+def port(canvas, text, level, x, y):
+    """Port label on the pin purpose for netgen and on the text purpose for the kit's LVS."""
+    canvas.label(text, level, x, y)
+    canvas.cell.add(canvas.gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[level][0],
+                                       texttype=TEXT[level][1]))
+
+
+def no_fill(canvas, x0, y0, x1, y1):
+    """No-fill shapes of every filled layer over one box."""
+    for layer in NOFILL:
+        canvas.rect(layer, x0, y0, x1, y1)
 
 
 def strap(canvas, x, y_from, y_to, level=4, width=0.6):

@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
-    Canvas, Kit, METAL, MIM_MAX_AREA, Mos, RES_GAP, STRIP, UNIT_GAP, Unit, cmim_key,
+    Canvas, Kit, METAL, MIM_MAX_AREA, Mos, RES_GAP, STRIP, UNIT_GAP, Unit, cmim_key, no_fill, port,
     draw_unit, gate_bus_y, generate, mos_key, param, parse_value, read_devices, rppd_key,
     snap, strap, tap_ring, um)
 
@@ -17,6 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "postamp.spice")
 OUT_DIR = os.path.join(ROOT, "build", "layout")
 OUT_GDS = os.path.join(OUT_DIR, "postamp.gds")
+OUT_BLOCKED = os.path.join(OUT_DIR, "postamp_nofill.gds")
 PCELL_SPEC = os.path.join(OUT_DIR, "postamp_pcells.json")
 PCELL_GDS = os.path.join(OUT_DIR, "postamp_pcells.gds")
 
@@ -256,8 +257,12 @@ def collect_keys(devices):
                 keys[mos_key(snap(mos.finger * fingers), mos.l, fingers)] = (
                     "nmos", {"w": param(snap(mos.finger * fingers)), "l": param(mos.l), "ng": fingers})
         elif model == "rppd":
-            for key, w, l in segments(device, LONGEST[name[:4]] if name[:4] in LONGEST else 60)[0]:
+            stripes = segments(device, LONGEST[name[:4]] if name[:4] in LONGEST else 60)[0]
+            for key, w, l in stripes:
                 keys[key] = ("rppd", {"w": param(w), "l": param(l), "b": 0})
+            if len(stripes) == 1 and name[:3] in LOADS:
+                half_w = snap(w / 2)
+                keys[rppd_key(half_w, l)] = ("rppd", {"w": param(half_w), "l": param(l), "b": 0})
         elif model == "cap_cmim":
             for key, w, l in cap_pieces(device):
                 keys[key] = ("cmim", {"w": param(w), "l": param(l)})
@@ -265,6 +270,9 @@ def collect_keys(devices):
 
 
 TAIL_WIDTH = 24.0
+VSS_WIDTH = 6.0
+DIODES = {2: "XMD", 5: "XMO"}   # mirror diodes by chain stage
+LOADS = {"XR%d" % index for index in range(1, 7)}
 LONGEST = {"XRIP": 50.0, "XRIN": 50.0, "XRSP": 31.0, "XRSN": 31.0, "XRFP": 31.0, "XRFN": 31.0,
            "XRLP": 42.0, "XRLN": 42.0}
 
@@ -301,6 +309,9 @@ def draw_loads(canvas, kit, devices, x, axis, top_name, bottom_name, bar_top, ba
     """Load pair between dummies, top load's drain end up, bottom load's down."""
     stripes = segments(devices[top_name], LONGEST.get(top_name[:4], 60.0))[0]
     count = len(stripes)
+    if count == 1:
+        return draw_split_loads(canvas, kit, stripes[0], x, axis, bar_top, bar_bottom, vdd_rail,
+                                vss_rail)
     placed, right = draw_resistors(canvas, kit, x, axis, stripes[:1] * (2 * count + 2))
     dummy_left, dummy_right = placed[0], placed[-1]
     top_load = placed[1:count + 1]
@@ -322,6 +333,42 @@ def draw_loads(canvas, kit, devices, x, axis, top_name, bottom_name, bar_top, ba
                    min(top_supply[1], bottom_supply[1]) - 0.3,
                    max(top_supply[1], bottom_supply[1]) + 0.3)
     for dummy in (dummy_left, dummy_right):
+        canvas.stack(dummy["x"], dummy["low"], 1, 4)
+        canvas.stack(dummy["x"], dummy["high"], 1, 4)
+        canvas.to_rail(vss_rail, dummy["x"] - 0.3, dummy["x"] + 0.3, dummy["low"] - 0.3,
+                       dummy["high"] + 0.3)
+    return right
+
+
+def draw_split_loads(canvas, kit, stripe, x, axis, bar_top, bar_bottom, vdd_rail, vss_rail):
+    """Single-stripe loads as two parallel half-width stripes each, D A B A B D.
+
+    Each load then has one stripe beside a grounded dummy, which keeps the
+    two drain nodes alike.
+    """
+    _, w, l = stripe
+    half_w = snap(w / 2)
+    placed, right = draw_resistors(canvas, kit, x, axis, [(rppd_key(half_w, l), half_w, l)] * 6)
+    tops, bottoms = (placed[1], placed[3]), (placed[2], placed[4])
+
+    # drains
+    for top in tops:
+        canvas.stack(top["x"], top["high"], 1, 3)
+        canvas.vwire(3, top["x"], top["high"], bar_top, 0.38)
+        canvas.stack(top["x"], top["low"], 1, 4)
+    for bottom in bottoms:
+        canvas.stack(bottom["x"], bottom["low"], 1, 3)
+        canvas.vwire(3, bottom["x"], bar_bottom, bottom["low"], 0.38)
+        canvas.stack(bottom["x"], bottom["high"], 1, 4)
+
+    # One narrow Metal4 column a stripe, so that no supply metal lies over
+    # one side's drain and not the other's.
+    for top in tops:
+        canvas.to_rail(vdd_rail, top["x"] - 0.3, top["x"] + 0.3, top["low"] - 0.3, top["low"] + 0.3)
+    for bottom in bottoms:
+        canvas.to_rail(vdd_rail, bottom["x"] - 0.3, bottom["x"] + 0.3, bottom["high"] - 0.3,
+                       bottom["high"] + 0.3)
+    for dummy in (placed[0], placed[-1]):
         canvas.stack(dummy["x"], dummy["low"], 1, 4)
         canvas.stack(dummy["x"], dummy["high"], 1, 4)
         canvas.to_rail(vss_rail, dummy["x"] - 0.3, dummy["x"] + 0.3, dummy["low"] - 0.3,
@@ -355,7 +402,10 @@ def neutralise(canvas, kit, devices, pair, nets, levels):
 
     for sign in (-1, 1):
         key, w, l = cap_pieces(devices[caps[sign]])[0]
-        centre = middle + sign * (w + 1.62) / 2
+        # The wide input-stage caps stand further apart, so that their facing
+        # plates keep the P-N coupling of inp_g and s1 within budget.
+        gap = 1.62 if w < 10 else 4.62
+        centre = middle + sign * (w + gap) / 2
         cap = draw_cap(canvas, kit, key, w, centre - w / 2, axis - l / 2)
         tx0, ty0, tx1, ty1 = cap["tm"]
         gate_y = y_gate_top if sign < 0 else y_gate_bottom
@@ -411,6 +461,15 @@ def main():
     library.write_gds(OUT_GDS)
     print("wrote", OUT_GDS)
 
+    # Magic reads the no-fill datatype as obstruction types that replace vias
+    # and poly resistors, so the cell that signoff extracts carries none. The
+    # copy for the chip holds the same cell with no fill over all of it, which
+    # is signal devices, wiring and capacitors throughout.
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    no_fill(canvas, x0, y0, x1, y1)
+    library.write_gds(OUT_BLOCKED)
+    print("wrote", OUT_BLOCKED)
+
 
 def draw(gdstk, kit, devices):
     canvas = Canvas(gdstk, "postamp")
@@ -444,14 +503,16 @@ def draw(gdstk, kit, devices):
     # strap gives inn_g.
     side = coupling_p[1]
     upper_y = snap(bar_top + 2.3 - side)
-    lower_y = upper_y - 3.0 - side
+    lower_y = upper_y - 6.0 - side
     upper = draw_cap(canvas, kit, coupling_p[0], side, x, upper_y)
     lower = draw_cap(canvas, kit, cap_pieces(devices["XCIN"])[0][0], side, x, lower_y)
-    canvas.label(devices["XCIP"]["nets"][0], 6, x + side / 2, upper_y + side / 2)
-    canvas.label(devices["XCIN"]["nets"][0], 6, x + side / 2, lower_y + side / 2)
-    stub_x, strap_x = upper["x1"] + 1.2, upper["x1"] + 2.6
+    port(canvas, devices["XCIP"]["nets"][0], 6, x + side / 2, upper_y + side / 2)
+    port(canvas, devices["XCIN"]["nets"][0], 6, x + side / 2, lower_y + side / 2)
+    # The stub and the strap run side by side for about 50 um, so they keep
+    # 5 um apart to hold the inp_g to inn_g coupling down.
+    stub_x, strap_x = upper["x1"] + 1.2, upper["x1"] + 6.8
     tab_y = lower["y1"] - 0.9
-    bar_start = upper["x1"] + 4.0
+    bar_start = upper["x1"] + 8.2
     canvas.metal(5, upper["x1"] - 0.5, bar_top - 0.3, bar_start + 0.2, bar_top + 0.3)
     canvas.vwire(5, stub_x, tab_y + 0.9, upper["y1"] - 0.3, 1.0)
     canvas.hwire(5, lower["x1"] - 0.5, strap_x + 0.3, tab_y, 0.6)
@@ -500,6 +561,9 @@ def draw(gdstk, kit, devices):
         right = pair.x1
         units_left = pair.x0
         tails = [Mos(tail_name, devices[tail_name])]
+        diode = DIODES.get(index)
+        if diode:
+            tails.append(Mos(diode, devices[diode]))
         if index == 0:
             tap_x = right + 0.6
             right = tap_x + 0.62 + 0.6
@@ -509,7 +573,7 @@ def draw(gdstk, kit, devices):
             right = cancel.x1
             for name, key in (("gate_top", cancel_top.gate), ("gate_bottom", cancel_bottom.gate)):
                 left_x, right_x, y = cancel.points[name]
-                canvas.label(key, 2, (left_x + right_x) / 2, y)
+                port(canvas, key, 2, (left_x + right_x) / 2, y)
             # The cancelling tails follow the order of their pair's sources, so that
             # the two Metal4 jogs from sources to tails never cross.
             by_drain = {devices[name]["nets"][0]: Mos(name, devices[name]) for name in ("XM0TP", "XM0TN")}
@@ -521,6 +585,16 @@ def draw(gdstk, kit, devices):
             widths[0] = level_width(kit, tails[0], Mos("XM2T", devices["XM2T"]))
         tail = draw_tail(canvas, kit, units_left, tail_top, tails, tail_bar, widths)
         box_right = max(right, tail.x1)
+
+        # The reference current enters at the diode's own drain, so the gate
+        # bus along the tails carries gate current only.
+        if diode:
+            net = devices[diode]["nets"][0]
+            tie_diode(canvas, tail, net, tail_bar, tail_top + 0.4)
+            for name, left, right_x, y in tail.points["drains"]:
+                if name == net:
+                    port(canvas, net, 3, (left + right_x) / 2, tail_bar)
+                    box_right = max(box_right, right_x + 1.0)
 
         # sources to tails
         active = [unit for unit in pair.units if unit.slot != "D"]
@@ -597,10 +671,13 @@ def draw(gdstk, kit, devices):
         if index == 0:
             canvas.place(kit.ptap(0.62, ring[3] - 0.62 - (bar_bottom + 0.6)), tap_x, bar_bottom + 0.6)
             canvas.metal(1, tap_x + 0.1, bar_bottom + 0.7, tap_x + 0.52, ring[3] - 0.3)
-        for offset in (1.0, (ring[2] - ring[0]) / 2, ring[2] - ring[0] - 1.0):
-            canvas.stack(ring[0] + offset, ring[1] + 0.31, 1, 4)
-            canvas.to_rail("VSS", ring[0] + offset - 0.3, ring[0] + offset + 0.3, ring[1] + 0.31,
-                           ring[1] + 0.31)
+        # Ties every 1.5 um and a Metal4 sheet down to the rail keep every
+        # tail's source within a fraction of a millivolt of its diode's.
+        ties = int((ring[2] - ring[0] - 2.0) / 1.5) + 1
+        for tie in range(ties):
+            canvas.stack(ring[0] + 1.0 + tie * 1.5, ring[1] + 0.31, 1, 4)
+        canvas.to_rail("VSS", ring[0] + 0.7, ring[0] + 1.3 + (ties - 1) * 1.5, ring[1] + 0.31,
+                       ring[1] + 0.31)
 
         # bias bus
         for net, a, b, y in tail.points["gates"]:
@@ -622,8 +699,8 @@ def draw(gdstk, kit, devices):
     out_top, out_bottom = top.drain, bottom.drain
     canvas.hwire(3, previous_end, x + 1.0, bar_top, 0.5)
     canvas.hwire(3, previous_end, x + 1.0, bar_bottom, 0.5)
-    canvas.label(out_top, 3, x + 0.5, bar_top)
-    canvas.label(out_bottom, 3, x + 0.5, bar_bottom)
+    port(canvas, out_top, 3, x + 0.5, bar_top)
+    port(canvas, out_bottom, 3, x + 0.5, bar_bottom)
     chain_right = x + 1.0
 
     # bias buses
@@ -634,35 +711,26 @@ def draw(gdstk, kit, devices):
     for net, (a, b, y) in by_net.items():
         canvas.hwire(2, a, b, y, 0.26)
     igm_bus = by_net["IGM"]
-    iout_bus = by_net["IOUT"]
-    canvas.label("IGM", 2, igm_bus[0] + 0.5, igm_bus[2])
-    canvas.label("IOUT", 2, iout_bus[0] + 0.5, iout_bus[2])
 
     row_one_top = canvas.cell.bounding_box()[1][1]
     row_one_bottom = min(ring[1] for ring in drops.values())
     canvas.rails["VDD"] = row_one_top + 2.0
-    canvas.rails["VSS"] = row_one_bottom - 2.0
+    canvas.rails["VSS"] = row_one_bottom - 1.0 - VSS_WIDTH / 2
 
     # ---------------------------------------------------------------- offset loop
     igm_drop = drops[len(chain_names) - 2][2] + 1.2
-    iout_drop = drops[len(chain_names) - 1][2] + 1.2
     canvas.hwire(2, igm_bus[1] - 0.3, igm_drop, igm_bus[2], 0.26)
-    canvas.hwire(2, iout_bus[1] - 0.3, iout_drop, iout_bus[2], 0.26)
     filter_bank = draw_filter(canvas, kit, devices, drops[0][0] + 1.0, tail_top - 0.8)
-    loop = draw_offset_loop(canvas, kit, devices, canvas.rails["VSS"] - 1.0, (out_top, out_bottom),
-                            igm_drop, iout_drop, vcm_x, vcm_top, chain_right, filter_bank)
+    loop = draw_offset_loop(canvas, kit, devices, canvas.rails["VSS"] - VSS_WIDTH / 2,
+                            (out_top, out_bottom),
+                            igm_drop, vcm_x, vcm_top, chain_right, filter_bank)
 
     # drops between the rows
-    jog_y = canvas.rails["VSS"] - 1.8
+    jog_y = canvas.rails["VSS"] - VSS_WIDTH / 2 - 0.8
     canvas.stack(igm_drop, igm_bus[2], 2, 5)
     canvas.vwire(5, igm_drop, jog_y - 0.3, igm_bus[2], 0.6)
     canvas.hwire(5, loop["igm"][0] - 0.3, igm_drop + 0.3, jog_y, 0.6)
     canvas.vwire(5, loop["igm"][0], loop["igm"][1], jog_y + 0.3, 0.6)
-    canvas.stack(iout_drop, iout_bus[2], 2, 5)
-    canvas.vwire(5, iout_drop, jog_y - 1.3, iout_bus[2], 0.6)
-    canvas.hwire(5, min(loop["iout"][0], iout_drop) - 0.3, max(loop["iout"][0], iout_drop) + 0.3,
-                 jog_y - 1.0, 0.6)
-    canvas.vwire(5, loop["iout"][0], loop["iout"][1], jog_y - 0.7, 0.6)
     # Both drops run from the upper bar level down, so OUTP and OUTN carry
     # the same length of Metal5.
     for (x_end, y_end), bar_y in zip(loop["outs"], (bar_top, bar_bottom)):
@@ -674,15 +742,15 @@ def draw(gdstk, kit, devices):
     right_edge = max(chain_right, loop["right"]) + 3.0
     canvas.rails["VDD2"] = loop["bottom"] - 2.0
     for rail in ("VDD", "VSS", "VDD2"):
-        canvas.hwire(4, 0, right_edge, canvas.rails[rail], 2.0)
+        canvas.hwire(4, 0, right_edge, canvas.rails[rail], VSS_WIDTH if rail == "VSS" else 2.0)
     canvas.finish_rails()
     for x_edge in (0.6, right_edge - 0.6):
         canvas.vwire(5, x_edge, canvas.rails["VDD2"] - 1.0, canvas.rails["VDD"] + 1.0, 1.0)
         for rail in ("VDD", "VDD2"):
             for step in (-0.5, 0.0, 0.5):
                 canvas.via(4, x_edge, canvas.rails[rail] + step)
-    canvas.label("VDD", 4, right_edge / 2, canvas.rails["VDD"])
-    canvas.label("VSS", 4, right_edge / 2, canvas.rails["VSS"])
+    port(canvas, "VDD", 4, right_edge / 2, canvas.rails["VDD"])
+    port(canvas, "VSS", 4, right_edge / 2, canvas.rails["VSS"])
     return canvas
 
 
@@ -714,12 +782,12 @@ def draw_filter(canvas, kit, devices, x, y_top):
     first, last = plates[0]["tm"], plates[-1]["tm"]
     canvas.hwire(6, (first[0] + first[2]) / 2 - 0.85, (last[0] + last[2]) / 2 + 0.85, bus_y, 1.7)
     offp, offn = devices["XCF"]["nets"][:2]
-    canvas.label(offn, 5, plates[0]["x0"] + 1.0, (plates[0]["y0"] + plates[0]["y1"]) / 2)
-    canvas.label(offp, 6, (first[0] + first[2]) / 2, bus_y)
+    port(canvas, offn, 5, plates[0]["x0"] + 1.0, (plates[0]["y0"] + plates[0]["y1"]) / 2)
+    port(canvas, offp, 6, (first[0] + first[2]) / 2, bus_y)
     return {"plates": plates, "bus_y": bus_y}
 
 
-def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm_x, vcm_top,
+def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, vcm_x, vcm_top,
                      chain_right, filter_bank):
     """Second row: vcm reference, filter resistors, loop amplifier, sense."""
     out_top, out_bottom = outs
@@ -814,9 +882,9 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm
     pair = draw_pair(canvas, kit, x + 1.4, axis, top, bottom, bar_top, bar_bottom)
     canvas.hwire(3, placed_bottom[0]["x"] - 0.5, pair.x1, bar_top, 0.5)
     canvas.hwire(3, placed_bottom[0]["x"] - 0.5, pair.x1, bar_bottom, 0.5)
-    order = ["XMFT", "XMD", "XMC", "XMO"]
+    order = ["XMFT", "XMC"]
     tails = [Mos(name, devices[name]) for name in order]
-    widths = [12.0, TAIL_WIDTH, 12.0, 12.0]
+    widths = [12.0, 12.0]
 
     # The bias diodes sit beside the loop pair, inside the height that the
     # long loads set, so the row is no taller than its resistors.
@@ -834,12 +902,7 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm
     tail = draw_tail(canvas, kit, junction + 2.4, tail_top, tails, tail_bar, widths)
     gates = {mos.name: entry for mos, entry in zip(tails, tail.points["gates"])}
     drains = {mos.name: entry for mos, entry in zip(tails, tail.points["drains"])}
-    tie_diode(canvas, tail, "IGM", tail_bar, tail_top + 0.4)
-    tie_diode(canvas, tail, "IOUT", tail_bar, tail_top + 0.4)
     canvas.hwire(2, igm_x, gates["XMC"][2], tail_top + 0.4, 0.26)
-    iout_x = tail.x1 + 1.6
-    canvas.hwire(2, gates["XMO"][1], iout_x, tail_top + 0.4, 0.26)
-    canvas.stack(iout_x, tail_top + 0.4, 2, 5)
     canvas.stack(igm_x, tail_top + 0.4, 2, 5)
     left, right = drains["XMFT"][1:3]
     sources = pair.points["sources"][0]
@@ -875,7 +938,7 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm
     canvas.vwire(5, cc_land[0], vcm_y, cc_land[1], 0.62)
 
     # sense resistors
-    x = max(ring[2] + 3.0, iout_drop + 2.0, igm_drop + 2.0, chain_right + 1.0)
+    x = max(ring[2] + 3.0, igm_drop + 2.0, chain_right + 1.0)
     stripes_top = segments(devices[sense_top], LONGEST["XRSP"])[0]
     stripes_bottom = segments(devices[sense_bottom], LONGEST["XRSP"])[0]
     placed_st, x = draw_resistors(canvas, kit, x, axis, stripes_top)
@@ -895,7 +958,7 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, iout_drop, vcm
         canvas.stack(end[0], end[1], 1, 5)
 
     return {"right": x, "bottom": vcm_y - 1.0, "outs": (ends_st[0], ends_sb[0]),
-            "igm": (igm_x, tail_top + 0.4), "iout": (iout_x, tail_top + 0.4), "top": axis + H}
+            "igm": (igm_x, tail_top + 0.4), "top": axis + H}
 
 
 
@@ -939,8 +1002,44 @@ def balance(path):
         print("* %-6s %7.2f fF  %-6s %7.2f fF" % (a, total[a], b, total[b]))
 
 
+# =============================================================================
+# P-N coupling of the extracted netlist
+# =============================================================================
+
+def chain_pairs(devices):
+    pairs = [(devices["XCIP"]["nets"][1], devices["XCIN"]["nets"][1])]
+    for index in range(1, 7):
+        pairs.append(tuple(devices["XM%d%s" % (index, side)]["nets"][0] for side in "AB"))
+    return pairs
+
+
+def pn_coupling(path):
+    """Print the largest extracted capacitance between the P and N nodes of one chain stage."""
+    pairs = chain_pairs(read_devices(SCHEMATIC))
+    coupled = {frozenset(pair): 0.0 for pair in pairs}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or not words[0].upper().startswith("C"):
+                continue
+            if len(words) != 4:
+                sys.exit("coupling: unreadable capacitor line: " + line.strip())
+            text = words[3]
+            if len(text) > 1 and text[-1] in "Ff" and text[-2] in "fpnum":
+                text = text[:-1]
+            nets = frozenset(net.split(".")[-1] for net in words[1:3])
+            if nets in coupled:
+                coupled[nets] += parse_value(text) * 1e15
+    worst = max(coupled.values())
+    print("pn_coupling_ff = %.3f" % worst)
+    for a, b in pairs:
+        print("* %-6s to %-6s %6.2f fF" % (a, b, coupled[frozenset((a, b))]))
+
+
 if __name__ == "__main__":
     if len(sys.argv) > 1 and sys.argv[1] == "--balance":
-        balance(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"])
+        netlist = sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"]
+        balance(netlist)
+        pn_coupling(netlist)
     else:
         main()

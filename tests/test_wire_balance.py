@@ -67,3 +67,22 @@ def test_garbled_capacitor_fails(tmp_path, line):
 
 def test_missing_netlist_fails(tmp_path):
     assert figures(tmp_path / "absent.spice")[0] != 0
+
+
+# ---------------------------------------------------------------- P-N coupling
+
+@pytest.mark.parametrize("line", ["Cx s2_p s2_n 3e-15", "Cx s2_n s2_p 3e-15"])
+def test_coupling_is_read_in_either_order(tmp_path, line):
+    code, values = figures(netlist(tmp_path / "a.spice", [line, "Cy s4_n s4_p 1e-15"]))
+    assert code == 0
+    assert values["pn_coupling_ff"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_coupling_to_another_stage_does_not_count(tmp_path):
+    code, values = figures(netlist(tmp_path / "a.spice", ["Cx s2_p s3_n 5e-15", "Cy s1_p s1_n 0.5f"]))
+    assert code == 0
+    assert values["pn_coupling_ff"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_unreadable_coupling_fails(tmp_path):
+    assert figures(netlist(tmp_path / "a.spice", ["Cx s2_p s2_n"]))[0] != 0
