@@ -505,6 +505,69 @@ drawing. Those run folders were not kept.
    gmin stepping and gave the same 618.8 MHz, so the two operating points
    agree. No fix was made.
 
+5.15 Gate-to-contact capacitance and neutralisation
+   ``postamp_ac_gate`` (the extracted netlist at ``pre_layout=1`` with each
+   gate's own drain and source couplings removed, 20 fF on each output) gave
+   483.8 MHz at ss_cold on the landed layout, against 593.5 MHz at
+   ``pre_layout=0``. The kit's estimate adds about 9 nm of overlap on each
+   side, about 5 fF of gate-drain capacitance on a 32 um pair device, and
+   the neutralising caps sized at ``pre_layout=0`` left that part uncancelled.
+   Three sizes of the neutralising caps were run on a copy of the landed
+   netlist with only the caps changed (gain cells and input stage): 5.0 and
+   12.5 um gave 615.1 MHz, 5.5 and 13.5 um 749.4 MHz, and 6.0 and 14.0 um
+   981.2 MHz at ss_cold, each monotonic to 1 GHz. 5.5 and 13.5 um were kept.
+   At ``pre_layout=0`` the same copy gave 1095.4 MHz at ss_cold and
+   1018.7 MHz at ff_cold, also without a peak, so that netlist now overstates
+   the bandwidth and the gate-once figure is the one to design to. The
+   supply current is unchanged at 3.38 mA at ss_cold.
+
+5.16 Mirror diodes away from their tails
+   The diodes of IGM and IOUT stood in the loop row, and the reference
+   current ran along the 250 um Metal2 gate bus past every tail. XMD is now
+   drawn in the tail ring of the third cell and XMO in that of the output
+   cell, each with its port label on its own drain bar, so the gate buses
+   carry gate current only. Every chain ring is tied to the VSS rail every
+   1.5 um through a Metal4 sheet, and the rail is 6 um wide in place of
+   2 um. The figures with wire resistance are in ``signoff/rc/results.md``.
+
+5.17 No-fill shapes broke Magic's extraction
+   No-fill shapes on datatype 23 of every layer over the whole cell made the
+   extraction lose every rppd and split the cell into 840 nets, and the kit
+   deck flagged GFil.i. Magic's IHP rules read datatype 23 as obstruction
+   types in the planes of the metals and vias, and some of its paint rules
+   let them replace vias. The cell that signoff checks therefore carries no
+   no-fill shapes, and ``layout/postamp.py`` writes a second file,
+   ``build/layout/postamp_nofill.gds``, with the same cell and no-fill over
+   all of it, for the chip. The item stays in ``signoff/pending``.
+
+5.18 P-N coupling and wiring balance
+   With the coupling figure added to the balance command, inp_g to inn_g read
+   6.35 fF and s1_p to s1_n 4.90 fF, against 2 fF. The Metal5 strap of inn_g
+   and the balancing stub of inp_g ran about 50 um side by side at 0.6 um.
+   Moving them 5 um apart and the coupling capacitors 6 um apart in place of
+   3 um gave 1.93 fF. Setting the input-stage neutralising caps 4.62 um apart
+   brought s1 to 3.39 fF, which is still over budget, and the gain cells read
+   1.50 fF. Splitting each load into two half-width stripes, D A B B A D, put
+   the upper load beside both dummies and the wiring balance rose to
+   1.21 fF. D A B A B D gives 1.09 fF against 1.0 fF, the upper drain of every
+   stage still carrying about 1 fF more to VSS. Both rows stay in
+   ``signoff/pending`` with these figures.
+
+5.19 Kit DRC and LVS
+   The kit's full DRC deck with density and antenna rules was run once on
+   ``postamp_nofill.gds`` (``run_drc.py --topcell=postamp --mp=1
+   --density_thr=1 --antenna``). The kit's KLayout LVS was run once on
+   ``postamp.gds`` against a CDL written by ``layout/cdl.py``
+   (``run_lvs.py --topcell=postamp``). It read every port name from the
+   text labels, and reported that the netlists do not match. Its extracted
+   netlist keeps each split load as two w=1 um stripes where the schematic
+   has one w=2 um device, and keeps the shorted dummy transistors and
+   resistors, which netgen drops. Both are differences of the kit deck's
+   reduction, not of connectivity, and netgen matches the cell. The
+   integrator must run the kit's LVS with the loads written as two parallel
+   stripes in the CDL, or accept netgen's match, and must merge the no-fill
+   copy into the chip before fill.
+
 6. Model, Logic and Flow
 ========================
 

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from layout.draw import read_devices  # noqa: E402
 
 PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rppd": "R", "cap_cmim": "C"}
-TERMINALS = {"M": 4, "R": 2, "C": 2}
+TERMINALS = {"M": 4, "R": 3, "C": 2}
 
 
 def size(value):

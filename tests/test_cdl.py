@@ -15,7 +15,7 @@ def test_devices_become_primitive_lines():
     lines = cdl.cdl(CASE).splitlines()
     assert lines[0] == ".subckt pair VDD VSS INP INN OUTP OUTN"
     assert lines[1:4] == ["MM1A OUTN INP tail VSS sg13_lv_nmos w=32u l=0.13u ng=4",
-                          "RR1P VDD OUTP rppd w=2u l=5.97u",
+                          "RR1P VDD OUTP VSS rppd w=2u l=5.97u",
                           "CCN1 INP OUTP cap_cmim w=5.5u l=5.5u"]
     assert lines[-1] == ".ends pair"
 
