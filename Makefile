@@ -9,7 +9,7 @@ PYTHON    ?= python3
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml %.benches.toml,$(CONFIGS))
 
-.PHONY: all requirements logic model model-typical sizing test sweep signoff check crossed clean
+.PHONY: all requirements logic model model-typical sizing test sweep signoff check crossed rc clean
 
 all: logic model extracted
 
@@ -104,6 +104,21 @@ crossed: logic extracted
 	  $(PYTHON) doc/results_table.py build/signoff/eighteen/spec/values.csv --config $(CROSSED); \
 	} > signoff/crossings/results.md.new
 	mv signoff/crossings/results.md.new signoff/crossings/results.md
+
+# ---------------------------------------------------------------- wire resistance
+# Drawn cells on Magic's RC netlist at ss_cold and ss_hot. Too long for CI, and
+# every failure is kept in the record.
+RC := signoff/rc/rc.toml
+
+rc: layout
+	-signoff run $(RC)
+	{ echo "# Results with wire resistance"; echo; \
+	  echo "Written by \`make rc\` (doc/results_table.py) from the run of $$(date -u +%Y-%m-%d),"; \
+	  echo "drawn cells on Magic's RC netlist, the other blocks schematic, nominal devices. Values outside a row's limit are marked missed."; echo; \
+	  $(PYTHON) doc/results_table.py build/signoff/rc/spec/values.csv --config $(RC) \
+	    --netlist "extracted with wire resistance"; \
+	} > signoff/rc/results.md.new
+	mv signoff/rc/results.md.new signoff/rc/results.md
 
 clean:
 	rm -rf build
