@@ -556,7 +556,12 @@ drawing. Those run folders were not kept.
 5.19 Kit DRC and LVS
    The kit's full DRC deck with density and antenna rules was run once on
    ``postamp_nofill.gds`` (``run_drc.py --topcell=postamp --mp=1
-   --density_thr=1 --antenna``). The kit's KLayout LVS was run once on
+   --density_thr=1 --antenna``, 177 s). It reported the global density
+   minimums of a lone cell (M1.j to M5.j, TM2.c, AFil.g), which fill at chip
+   level resolves, and GFil.i, because one GatPoly no-fill shape spans the
+   whole 414.67 um width against its 400 um maximum. The no-fill shapes must
+   be drawn in tiles under 400 um, which was not done. The antenna rules
+   reported nothing. The kit's KLayout LVS was run once on
    ``postamp.gds`` against a CDL written by ``layout/cdl.py``
    (``run_lvs.py --topcell=postamp``). It read every port name from the
    text labels, and reported that the netlists do not match. Its extracted
