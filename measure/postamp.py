@@ -14,6 +14,7 @@ from measure import loop, post, settle, waves
 AC_TABLE     = "postamp_ac.txt"
 OP_TABLE     = "postamp_ac_op.txt"
 TRAN_TABLE   = "postamp_tran.txt"
+STEP_TABLE   = "postamp_step.txt"
 LOOP_TABLE   = "postamp_loop.txt"
 START_TABLE  = "bias_start.txt"
 NOISE_TABLE  = "postamp_noise_out.txt"
@@ -30,12 +31,17 @@ LOOP_SWEEP_HZ  = (1.0, 1e10)
 NOISE_SWEEP_HZ = (1e5, 2e10)
 NOISE_STEP     = 10 ** (1 / 20)   # dec 20 stops at the last point under 2e10
 TRAN_RUN_S     = 60e-9
+STEP_RUN_S     = 8e-9
 START_RUN_S    = 25e-6
 
 # ---------------------------------------------------------------- figure definitions
 BANDWIDTH_DB    = 3.0
 SWING_WINDOW_S  = (44e-9, 60e-9)   # last eight cycles at 500 MHz
 LOOP_REPORT_HZ  = 10.0
+MIDBAND_HZ      = 10e6
+STEP_AT_S       = 2e-9
+BEFORE_S        = (1e-9, 2e-9)
+SETTLED_S       = (5e-9, 7e-9)   # after the ring and before the input coupling droops 0.5%
 SUPPLY_SHARE    = 0.9
 TAIL_BAND       = 0.1
 TAIL_MIN_A      = {"constant-gm": 40e-6, "IREF": 10e-6}   # about half of each reference at tt
@@ -50,13 +56,15 @@ def crossing_hz(frequency, level, target, direction):
 # ---------------------------------------------------------------- gain and bandwidth
 
 def ac_figures(table, operating=None):
-    """gain_db at the peak of v(outp) - v(outn), and bw_mhz at its last fall 3 dB below."""
+    """gain_db at the peak of v(outp) - v(outn), bw_mhz at its last fall 3 dB below,
+    and peaking_db, the peak over the gain at MIDBAND_HZ."""
     frequency = waves.check_span(waves.real(table, "frequency"), *AC_SWEEP_HZ, "the AC sweep")
     response = waves.phasor(table, "v(outp)") - waves.phasor(table, "v(outn)")
     level = waves.level_db(response)
 
     peak = int(np.argmax(level))
     gain = float(level[peak])
+    midband = float(np.interp(math.log10(MIDBAND_HZ), np.log10(frequency), level))
     target = gain - BANDWIDTH_DB
     if level[-1] >= target:
         raise ValueError(f"the gain is still within {BANDWIDTH_DB:g} dB of its peak at {frequency[-1]:.4g} Hz")
@@ -71,8 +79,9 @@ def ac_figures(table, operating=None):
         lines.append(f"low-frequency corner {lower[0] / 1e6:.6g} MHz")
     else:
         lines.append("no low-frequency corner inside the sweep")
-    lines.append(f"peak gain at {frequency[peak] / 1e6:.6g} MHz")
-    return {"gain_db": gain, "bw_mhz": upper / 1e6}, lines
+    lines.append(f"peak gain at {frequency[peak] / 1e6:.6g} MHz, {gain - midband:.4g} dB over the gain "
+                 f"at {MIDBAND_HZ / 1e6:g} MHz")
+    return {"gain_db": gain, "bw_mhz": upper / 1e6, "peaking_db": gain - midband}, lines
 
 
 # ---------------------------------------------------------------- limited swing
@@ -97,6 +106,46 @@ def tran_figures(table):
             f"output {np.max(output[window]) * 1e3:.6g} to {np.min(output[window]) * 1e3:.6g} mV "
             f"from {start * 1e9:.4g} to {end * 1e9:.4g} ns")
     return {"swing_mvpp": swing * 1e3}, [line]
+
+
+# ---------------------------------------------------------------- small-signal step
+
+def window_mean(time, value, window, what):
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples of {what} between "
+                         f"{window[0] * 1e9:.4g} and {window[1] * 1e9:.4g} ns")
+    return float(np.mean(value[inside]))
+
+
+def step_figures(table):
+    """overshoot_pct of v(outp) - v(outn) over its settled step, and the undershoot that follows."""
+    time = waves.real(table, "time")
+    output = waves.real(table, "v(outp)") - waves.real(table, "v(outn)")
+    time, output = settle.check_time(time, output)
+    waves.check_span(time, 0.0, STEP_RUN_S, "the transient")
+
+    before = window_mean(time, output, BEFORE_S, "the output before the step")
+    after = window_mean(time, output, SETTLED_S, "the settled output")
+    if abs(after - before) < 1e-6:
+        raise ValueError("the output does not step")
+    response = (output - before) / (after - before)
+
+    following = (time > STEP_AT_S) & (time < SETTLED_S[0])
+    if np.count_nonzero(following) < 2:
+        raise ValueError("fewer than two samples between the step and the settled window")
+    times, values = time[following], response[following]
+    top = int(np.argmax(values))
+    overshoot = max(float(values[top]) - 1.0, 0.0)
+    undershoot = max(1.0 - float(np.min(values[top:])), 0.0)
+
+    rises = [settle.crossings(times, values, level, +1) for level in (0.1, 0.9)]
+    if not all(len(crossing) for crossing in rises):
+        raise ValueError("the output never rises through 10% and 90% of its step")
+    line = (f"step {(after - before) * 1e3:.6g} mV, 10-90% rise {(rises[1][0] - rises[0][0]) * 1e12:.4g} ps, "
+            f"peak at {(times[top] - STEP_AT_S) * 1e12:.4g} ps after the step, "
+            f"undershoot after the peak {undershoot * 100:.4g}%")
+    return {"overshoot_pct": overshoot * 100}, [line]
 
 
 # ---------------------------------------------------------------- offset loop
@@ -229,6 +278,8 @@ def measure(mode, folder, noise_tables=None):
         return ac_figures(waves.read(folder / AC_TABLE), waves.read(folder / OP_TABLE))
     if mode == "tran":
         return tran_figures(waves.read(folder / TRAN_TABLE))
+    if mode == "step":
+        return step_figures(waves.read(folder / STEP_TABLE))
     if mode == "loop":
         return loop_figures(waves.read(folder / LOOP_TABLE))
     if mode == "start":
@@ -239,7 +290,7 @@ def measure(mode, folder, noise_tables=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.postamp")
-    parser.add_argument("mode", choices=["ac", "tran", "loop", "start", "noise"])
+    parser.add_argument("mode", choices=["ac", "tran", "step", "loop", "start", "noise"])
     parser.add_argument("--table", nargs=2, action="append", metavar=("FIGURE", "FILE"),
                         help="noise: integrate FILE into FIGURE, repeatable (default "
                              + ", ".join(f"{name} {path}" for name, path in NOISE_PAIRS) + ")")

@@ -99,6 +99,21 @@ def test_two_pole_low_pass():
     assert figures["bw_mhz"] == pytest.approx(1200 * math.sqrt(10 ** 0.15 - 1), rel=2e-3)
 
 
+@pytest.mark.parametrize("quality", [1.0, 2.0])
+def test_peaking_of_a_resonant_pair(quality):
+    # two poles at 1.2 GHz peak at Q / sqrt(1 - 1/4Q^2) over their low-frequency gain
+    s = 1j * AC_FREQUENCY / 1.2e9
+    figures, _ = postamp.ac_figures(ac_table(300 / (1 + s / quality + s * s)))
+    answer = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    assert figures["peaking_db"] == pytest.approx(answer, abs=0.02)
+
+
+def test_no_peaking_without_resonance():
+    s = 1j * AC_FREQUENCY
+    figures, _ = postamp.ac_figures(ac_table(300 / (1 + s / 1.2e9) ** 2))
+    assert figures["peaking_db"] == pytest.approx(0.0, abs=1e-3)
+
+
 def test_one_output_alone_is_not_the_gain():
     table = ac_table(band_pass(AC_FREQUENCY))
     table["v(outn)"] = np.full_like(table["v(outn)"], 0.1 + 0j)
@@ -151,6 +166,50 @@ def test_short_run_or_flat_output_fails():
     table["v(outp)"] = table["v(outn)"] = np.full_like(TRAN_TIME, 0.9)
     with pytest.raises(ValueError, match="does not move"):
         postamp.tran_figures(table)
+
+
+# ---------------------------------------------------------------- small-signal step
+
+STEP_TIME = np.arange(0, 8e-9 + 1e-15, 2e-12)
+
+
+def second_order_step(damping, natural_hz=2e9):
+    """Unit step of two poles at 2 GHz from 2 ns on, overshoot exp(-pi z / sqrt(1 - z^2))."""
+    omega = 2 * np.pi * natural_hz
+    damped = omega * math.sqrt(1 - damping ** 2)
+    since = np.clip(STEP_TIME - postamp.STEP_AT_S, 0, None)
+    decay = np.exp(-damping * omega * since)
+    return 1 - decay * (np.cos(damped * since) + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * since))
+
+
+def step_table(response, amplitude=0.045, offset=0.02):
+    wave = amplitude * response + offset
+    return {"time": STEP_TIME, "v(outp)": 0.9 + wave / 2, "v(outn)": 0.9 - wave / 2,
+            "v(inp)": np.full_like(STEP_TIME, 0.6), "v(inn)": np.full_like(STEP_TIME, 0.6)}
+
+
+@pytest.mark.parametrize("damping", [0.5, 0.8])
+@pytest.mark.parametrize("amplitude", [0.045, -0.045])
+def test_overshoot_of_a_known_pair(damping, amplitude):
+    figures, lines = postamp.step_figures(step_table(second_order_step(damping), amplitude))
+    answer = math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert figures["overshoot_pct"] == pytest.approx(answer * 100, abs=0.1)
+    assert float(lines[0].split("undershoot after the peak ")[1].rstrip("%")) == \
+        pytest.approx(answer ** 2 * 100, abs=0.1)
+
+
+def test_monotonic_step_has_no_overshoot():
+    since = np.clip(STEP_TIME - postamp.STEP_AT_S, 0, None)
+    figures, _ = postamp.step_figures(step_table(1 - np.exp(-since / 100e-12)))
+    assert figures["overshoot_pct"] == 0
+
+
+def test_flat_or_short_step_fails():
+    table = step_table(second_order_step(0.5))
+    with pytest.raises(ValueError, match="ends at"):
+        postamp.step_figures({name: values[:3000] for name, values in table.items()})
+    with pytest.raises(ValueError, match="does not step"):
+        postamp.step_figures(step_table(np.zeros_like(STEP_TIME)))
 
 
 # ---------------------------------------------------------------- offset loop
@@ -303,6 +362,7 @@ def write_all(folder):
     write_table(folder / postamp.AC_TABLE, list(ac_table(band_pass(AC_FREQUENCY)).items()))
     write_table(folder / postamp.OP_TABLE, [("vdd", 1.2), ("i(vsupa)", 4e-3), ("i(vsubi)", 1e-4)])
     write_table(folder / postamp.TRAN_TABLE, list(tran_table().items()))
+    write_table(folder / postamp.STEP_TABLE, list(step_table(second_order_step(0.5)).items()))
     write_table(folder / postamp.LOOP_TABLE, list(loop_table(two_pole(80, 1e4, 1e9)).items()))
     write_table(folder / postamp.START_TABLE,
                 list(start_table(ramp(9.5e-6, 10.5e-6, 400e-6), ramp(9e-6, 10e-6, 500e-6)).items()))
@@ -315,12 +375,16 @@ def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
     expected = {
         "ac":    {"gain_db": band_pass_answer()[0], "bw_mhz": band_pass_answer()[1] / 1e6},
         "tran":  {"swing_mvpp": 600},
+        "step":  {"overshoot_pct": 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))},
         "loop":  {"pm_deg": two_pole_margin(80, 1e4, 1e9)},
         "start": {"start_us": 1.4},
         "noise": {"noise_mv": flat_noise_mv(1e-7), "rect_noise_mv": flat_noise_mv(3e-8)},
     }
     for mode, answers in expected.items():
         figures, code = run(tmp_path, monkeypatch, capsys, [mode])
+        if mode == "ac":
+            midband = 20 * math.log10(abs(band_pass(np.array([postamp.MIDBAND_HZ]))[0]))
+            assert figures.pop("peaking_db") == pytest.approx(band_pass_answer()[0] - midband, abs=0.01)
         assert code == 0 and figures == pytest.approx(answers, rel=2e-3), mode
 
 
@@ -358,6 +422,7 @@ def test_second_noise_table_by_name(tmp_path, monkeypatch, capsys):
 
 
 TABLES = [("ac", postamp.AC_TABLE), ("ac", postamp.OP_TABLE), ("tran", postamp.TRAN_TABLE),
+          ("step", postamp.STEP_TABLE),
           ("loop", postamp.LOOP_TABLE), ("start", postamp.START_TABLE), ("noise", postamp.NOISE_TABLE),
           ("noise", postamp.RECT_TABLE)]
 
@@ -373,7 +438,8 @@ def test_damaged_table_fails(tmp_path, monkeypatch, capsys, mode, name, kind):
 
 @pytest.mark.parametrize("mode, table, vector", [
     ("ac", postamp.AC_TABLE, "v(outn)"), ("ac", postamp.OP_TABLE, "i(vsubi)"),
-    ("tran", postamp.TRAN_TABLE, "v(inn)"), ("loop", postamp.LOOP_TABLE, "v(fbp)"),
+    ("tran", postamp.TRAN_TABLE, "v(inn)"), ("step", postamp.STEP_TABLE, "v(outn)"),
+    ("loop", postamp.LOOP_TABLE, "v(fbp)"),
     ("start", postamp.START_TABLE, postamp.OUT_TAIL), ("noise", postamp.NOISE_TABLE, "onoise_spectrum"),
     ("noise", postamp.RECT_TABLE, "onoise_spectrum"),
 ])
