@@ -115,21 +115,22 @@ XR6N   VDD    OUTN   VSS  rppd w=2e-6 l=6.9e-6
 * -----------------------------------------------------------------------------
 
 * Each input is tied to its in-phase output, which removes the Miller load
-* from the stage before. The caps are sized on the extracted netlist that
-* counts the gate-to-contact capacitance once, where the overlap is larger
-* than at pre_layout=0, and the response there stays monotonic to 1 GHz.
-XCN1P  inp_g  s1_p   cap_cmim w=13.5e-6 l=13.5e-6
-XCN1N  inn_g  s1_n   cap_cmim w=13.5e-6 l=13.5e-6
-XCN2P  s1_p   s2_p   cap_cmim w=5.5e-6 l=5.5e-6
-XCN2N  s1_n   s2_n   cap_cmim w=5.5e-6 l=5.5e-6
-XCN3P  s2_p   s3_p   cap_cmim w=5.5e-6 l=5.5e-6
-XCN3N  s2_n   s3_n   cap_cmim w=5.5e-6 l=5.5e-6
-XCN4P  s3_p   s4_p   cap_cmim w=5.5e-6 l=5.5e-6
-XCN4N  s3_n   s4_n   cap_cmim w=5.5e-6 l=5.5e-6
-XCN5P  s4_p   s5_p   cap_cmim w=5.5e-6 l=5.5e-6
-XCN5N  s4_n   s5_n   cap_cmim w=5.5e-6 l=5.5e-6
-XCN6P  s5_p   OUTP   cap_cmim w=5.5e-6 l=5.5e-6
-XCN6N  s5_n   OUTN   cap_cmim w=5.5e-6 l=5.5e-6
+* from the stage before. The true overlap lies between the extracted netlist
+* at pre_layout=0 and at pre_layout=1, and the caps must hold the step
+* overshoot within 5% at the low end, where they over-neutralise. 5.5 and
+* 13.5 um gave 11% there at ss_cold, and 5.0 and 12.5 um keep it under 5%.
+XCN1P  inp_g  s1_p   cap_cmim w=12.5e-6 l=12.5e-6
+XCN1N  inn_g  s1_n   cap_cmim w=12.5e-6 l=12.5e-6
+XCN2P  s1_p   s2_p   cap_cmim w=5e-6 l=5e-6
+XCN2N  s1_n   s2_n   cap_cmim w=5e-6 l=5e-6
+XCN3P  s2_p   s3_p   cap_cmim w=5e-6 l=5e-6
+XCN3N  s2_n   s3_n   cap_cmim w=5e-6 l=5e-6
+XCN4P  s3_p   s4_p   cap_cmim w=5e-6 l=5e-6
+XCN4N  s3_n   s4_n   cap_cmim w=5e-6 l=5e-6
+XCN5P  s4_p   s5_p   cap_cmim w=5e-6 l=5e-6
+XCN5N  s4_n   s5_n   cap_cmim w=5e-6 l=5e-6
+XCN6P  s5_p   OUTP   cap_cmim w=5e-6 l=5e-6
+XCN6N  s5_n   OUTN   cap_cmim w=5e-6 l=5e-6
 
 * -----------------------------------------------------------------------------
 * offset loop amplifier and low-pass
