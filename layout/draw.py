@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -20,6 +21,8 @@ TEXT = {level: (layer, 25) for level, (layer, _) in METAL.items()}
 
 # The kit's filler keeps out of datatype 23 of each layer.
 NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+NOFILL_TILE   = 390.0   # GFil.i allows 400 um
+NOFILL_GAP    = 0.5
 
 # ---------------------------------------------------------------- rules
 VIA_SIZE = 0.19
@@ -363,10 +366,22 @@ def port(canvas, text, level, x, y):
                                        texttype=TEXT[level][1]))
 
 
-def no_fill(canvas, x0, y0, x1, y1):
-    """No-fill shapes of every filled layer over one box."""
-    for layer in NOFILL:
-        canvas.rect(layer, x0, y0, x1, y1)
+def no_fill_tiled(canvas, x0, y0, x1, y1, layers=NOFILL):
+    """No-fill over one box in tiles under NOFILL_TILE a side, NOFILL_GAP apart.
+
+    The kit's DRC merges touching shapes before it measures them, so the
+    tiles must not abut. The gap is far narrower than any filler shape.
+    """
+    columns = max(1, math.ceil((x1 - x0 + NOFILL_GAP) / (NOFILL_TILE + NOFILL_GAP)))
+    rows = max(1, math.ceil((y1 - y0 + NOFILL_GAP) / (NOFILL_TILE + NOFILL_GAP)))
+    width = (x1 - x0 - (columns - 1) * NOFILL_GAP) / columns
+    height = (y1 - y0 - (rows - 1) * NOFILL_GAP) / rows
+    for column in range(columns):
+        for row in range(rows):
+            left = x0 + column * (width + NOFILL_GAP)
+            bottom = y0 + row * (height + NOFILL_GAP)
+            for layer in layers:
+                canvas.rect(layer, left, bottom, left + width, bottom + height)
 
 
 def strap(canvas, x, y_from, y_to, level=4, width=0.6):

@@ -2,6 +2,7 @@
 # postamp.py  layout of the post-amplifier and offset loop
 # =============================================================================
 
+import json
 import math
 import os
 import sys
@@ -9,8 +10,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
-    Canvas, Kit, METAL, MIM_MAX_AREA, Mos, RES_GAP, STRIP, UNIT_GAP, Unit, cmim_key, no_fill, port,
-    draw_unit, gate_bus_y, generate, mos_key, param, parse_value, read_devices, rppd_key,
+    Canvas, Kit, METAL, MIM_MAX_AREA, Mos, RES_GAP, STRIP, UNIT_GAP, Unit, cmim_key, no_fill_tiled,
+    port, draw_unit, gate_bus_y, generate, mos_key, param, parse_value, read_devices, rppd_key,
     snap, strap, tap_ring, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,6 +19,7 @@ SCHEMATIC = os.path.join(ROOT, "circuits", "postamp.spice")
 OUT_DIR = os.path.join(ROOT, "build", "layout")
 OUT_GDS = os.path.join(OUT_DIR, "postamp.gds")
 OUT_BLOCKED = os.path.join(OUT_DIR, "postamp_nofill.gds")
+OUT_LVS = os.path.join(OUT_DIR, "postamp_lvs.json")
 PCELL_SPEC = os.path.join(OUT_DIR, "postamp_pcells.json")
 PCELL_GDS = os.path.join(OUT_DIR, "postamp_pcells.gds")
 
@@ -39,10 +41,16 @@ class Block:
         self.y1 = y1 if self.y1 is None else max(self.y1, y1)
 
 
-def pair_pattern(count, separate_sources):
-    """Unit order of a pair: A and B mirrored about the centre."""
+def pair_pattern(count, separate_sources, group=1):
+    """Unit order of a pair: A and B mirrored about the centre, in runs of group units."""
     if separate_sources:
         return ["A"] * count + ["B"] * count
+    if group > 1 and count % (2 * group) == 0:
+        pattern = []
+        for index in range(count // group):
+            runs = ["A"] * group + ["B"] * group
+            pattern += runs if index % 2 == 0 else runs[::-1]
+        return pattern
     if count % 2 == 0:
         pattern = []
         for index in range(count):
@@ -51,11 +59,11 @@ def pair_pattern(count, separate_sources):
     return ["A", "B"] * count
 
 
-def draw_pair(canvas, kit, x, axis, top, bottom, bar_top, bar_bottom, dummies=True):
+def draw_pair(canvas, kit, x, axis, top, bottom, bar_top, bar_bottom, dummies=True, group=1):
     """Differential pair: top device's gate and drain above, bottom's below."""
     block = Block()
     separate = top.source != bottom.source
-    pattern = pair_pattern(top.units, separate)
+    pattern = pair_pattern(top.units, separate, group)
     slots = (["D"] if dummies else []) + pattern + (["D"] if dummies else [])
     units = []
     cursor = x
@@ -70,6 +78,7 @@ def draw_pair(canvas, kit, x, axis, top, bottom, bar_top, bar_bottom, dummies=Tr
     for unit in units:
         if unit.slot == "D":
             draw_unit(canvas, kit, unit, dummy=True)
+            DRAWN["dummies"].append(["M", snap(top.finger * top.ng_unit), top.l, top.ng_unit])
         elif unit.slot == "A":
             draw_unit(canvas, kit, unit, drain_to=bar_top)
         else:
@@ -272,6 +281,13 @@ def collect_keys(devices):
 TAIL_WIDTH = 24.0
 VSS_WIDTH = 6.0
 DIODES = {2: "XMD", 5: "XMO"}   # mirror diodes by chain stage
+LOWER_BAR_WIDTH = 0.9
+
+# What the kit's LVS sees beyond the schematic: shorted dummies, loads drawn
+# as two half-width stripes, and resistor lengths as the segments add up
+DRAWN = {"dummies": [], "halves": [], "lengths": {}}
+INPUT_RUN = 9   # input pair units a run, so each neutralising cap sits over its own drains
+INPUT_CAP_LIFT = 1.0
 LOADS = {"XR%d" % index for index in range(1, 7)}
 LONGEST = {"XRIP": 50.0, "XRIN": 50.0, "XRSP": 31.0, "XRSN": 31.0, "XRFP": 31.0, "XRFN": 31.0,
            "XRLP": 42.0, "XRLN": 42.0}
@@ -310,10 +326,13 @@ def draw_loads(canvas, kit, devices, x, axis, top_name, bottom_name, bar_top, ba
     stripes = segments(devices[top_name], LONGEST.get(top_name[:4], 60.0))[0]
     count = len(stripes)
     if count == 1:
+        for name in (top_name, bottom_name):
+            DRAWN["halves"].append(name)
         return draw_split_loads(canvas, kit, stripes[0], x, axis, bar_top, bar_bottom, vdd_rail,
                                 vss_rail)
     placed, right = draw_resistors(canvas, kit, x, axis, stripes[:1] * (2 * count + 2))
     dummy_left, dummy_right = placed[0], placed[-1]
+    DRAWN["dummies"] += [["R", stripes[0][1], stripes[0][2]]] * 2
     top_load = placed[1:count + 1]
     bottom_load = list(reversed(placed[count + 1:-1]))
     top_drain, top_supply = chain(canvas, top_load, first_low=False)
@@ -349,6 +368,7 @@ def draw_split_loads(canvas, kit, stripe, x, axis, bar_top, bar_bottom, vdd_rail
     _, w, l = stripe
     half_w = snap(w / 2)
     placed, right = draw_resistors(canvas, kit, x, axis, [(rppd_key(half_w, l), half_w, l)] * 6)
+    DRAWN["dummies"] += [["R", half_w, l]] * 2
     tops, bottoms = (placed[1], placed[3]), (placed[2], placed[4])
 
     # drains
@@ -400,33 +420,48 @@ def neutralise(canvas, kit, devices, pair, nets, levels):
         pool = [s for s in sources if (below is None or s <= below) and (above is None or s >= above)]
         return min(pool, key=lambda s: abs(s - x))
 
+    # A cap's bottom plate couples to every drain under it. Where the pair is
+    # drawn in long runs, each cap is centred over a run of the units whose
+    # drain is its own plate's, the nearest to the middle.
+    runs = []
+    for unit in active:
+        if runs and runs[-1][0] == unit.slot:
+            runs[-1][2] = unit.x + unit.width
+        else:
+            runs.append([unit.slot, unit.x, unit.x + unit.width])
+
     for sign in (-1, 1):
         key, w, l = cap_pieces(devices[caps[sign]])[0]
-        # The wide input-stage caps stand further apart, so that their facing
-        # plates keep the P-N coupling of inp_g and s1 within budget.
-        gap = 1.62 if w < 10 else 4.62
+        # The small caps keep their TopMetal1 plates 1.64 um apart.
+        gap = 1.72 if w < 10 else 4.62
         centre = middle + sign * (w + gap) / 2
-        cap = draw_cap(canvas, kit, key, w, centre - w / 2, axis - l / 2)
+        own = [(a + b) / 2 for slot, a, b in runs if slot == ("B" if sign < 0 else "A") and b - a >= w]
+        if own:
+            centre = min(own, key=lambda x: (abs(x - middle), x))
+        # A wide cap is lifted towards its own drain bar, so that its bottom
+        # plate clears the other side's bar.
+        level = axis + (sign * INPUT_CAP_LIFT if w >= 10 else 0.0)
+        cap = draw_cap(canvas, kit, key, w, centre - w / 2, level - l / 2)
         tx0, ty0, tx1, ty1 = cap["tm"]
         gate_y = y_gate_top if sign < 0 else y_gate_bottom
         drain_y = y_bar_bottom if sign < 0 else y_bar_top
 
         # top plate to the gate bus
-        if abs(gate_y - axis) >= l / 2 + 0.6 + 0.55:
+        if abs(gate_y - level) >= l / 2 + 0.6 + 0.55:
             landing = nearest(centre, below=tx1 - 0.85, above=tx0 + 0.85)
-            if gate_y > axis:
+            if gate_y > level:
                 canvas.metal(6, landing - 0.85, ty1 - 1.0, landing + 0.85, gate_y + 0.85)
             else:
                 canvas.metal(6, landing - 0.85, gate_y - 0.85, landing + 0.85, ty0 + 1.0)
         else:
             if sign < 0:
                 landing = nearest(cap["x0"] - 0.9, below=cap["x0"] - 0.9)
-                canvas.metal(6, landing - 0.85, min(gate_y - 0.85, ty0 if gate_y < axis else gate_y),
-                             tx0 + 1.0, max(gate_y + 0.85, ty1 if gate_y > axis else gate_y))
+                canvas.metal(6, landing - 0.85, min(gate_y - 0.85, ty0 if gate_y < level else gate_y),
+                             tx0 + 1.0, max(gate_y + 0.85, ty1 if gate_y > level else gate_y))
             else:
                 landing = nearest(cap["x1"] + 0.9, above=cap["x1"] + 0.9)
-                canvas.metal(6, tx1 - 1.0, min(gate_y - 0.85, ty0 if gate_y < axis else gate_y),
-                             landing + 0.85, max(gate_y + 0.85, ty1 if gate_y > axis else gate_y))
+                canvas.metal(6, tx1 - 1.0, min(gate_y - 0.85, ty0 if gate_y < level else gate_y),
+                             landing + 0.85, max(gate_y + 0.85, ty1 if gate_y > level else gate_y))
         canvas.stack(landing, gate_y, 2, 6)
 
         # bottom plate to the drain bar
@@ -434,7 +469,7 @@ def neutralise(canvas, kit, devices, pair, nets, levels):
         if abs(tap - landing) < 1.0:
             tap = nearest(centre + sign * 2.0)
         if not cap["y0"] <= drain_y <= cap["y1"]:
-            edge = cap["y0"] + 0.2 if drain_y < axis else cap["y1"] - 0.2
+            edge = cap["y0"] + 0.2 if drain_y < level else cap["y1"] - 0.2
             canvas.vwire(5, tap, min(edge, drain_y) - 0.2, max(edge, drain_y) + 0.2, 0.4)
         canvas.stack(tap, drain_y, 3, 5)
 
@@ -461,18 +496,30 @@ def main():
     library.write_gds(OUT_GDS)
     print("wrote", OUT_GDS)
 
-    # Magic reads the no-fill datatype as obstruction types that replace vias
-    # and poly resistors, so the cell that signoff extracts carries none. The
-    # copy for the chip holds the same cell with no fill over all of it, which
-    # is signal devices, wiring and capacitors throughout.
+    # Magic reads the no-fill datatype as obstruction types. On every layer
+    # they replace vias and poly resistors, and on the metals alone they drop
+    # most of the wiring capacitance, so the cell that signoff extracts
+    # carries none. The copy for the chip holds the same cell with no fill
+    # over all of it, which is signal devices, wiring and capacitors throughout.
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
-    no_fill(canvas, x0, y0, x1, y1)
+    no_fill_tiled(canvas, x0, y0, x1, y1)
     library.write_gds(OUT_BLOCKED)
     print("wrote", OUT_BLOCKED)
+
+    for name, device in devices.items():
+        if device["model"] == "rppd":
+            drawn = sum(l for _, _, l in segments(device, LONGEST.get(name[:4], 60.0))[0])
+            if abs(drawn - um(device["params"]["l"])) > 1e-3:
+                DRAWN["lengths"][name] = round(drawn, 3)
+    with open(OUT_LVS, "w") as handle:
+        json.dump(DRAWN, handle, indent=1)
+    print("wrote", OUT_LVS)
 
 
 def draw(gdstk, kit, devices):
     canvas = Canvas(gdstk, "postamp")
+    DRAWN["dummies"].clear()
+    DRAWN["halves"].clear()
 
     # ---------------------------------------------------------------- chain
     chain_names = [("XM1A", "XM1B", "XM1T", "XR1P", "XR1N")]
@@ -557,7 +604,8 @@ def draw(gdstk, kit, devices):
         canvas.hwire(3, previous_end, junction + 0.25, bar_top, 0.5)
         canvas.hwire(3, previous_end, junction + 0.25, bar_bottom, 0.5)
         x = junction + 3.5
-        pair = draw_pair(canvas, kit, x, axis, top, bottom, bar_top, bar_bottom)
+        pair = draw_pair(canvas, kit, x, axis, top, bottom, bar_top, bar_bottom,
+                         group=INPUT_RUN if index == 0 else 1)
         right = pair.x1
         units_left = pair.x0
         tails = [Mos(tail_name, devices[tail_name])]
@@ -688,8 +736,13 @@ def draw(gdstk, kit, devices):
         neutralise(canvas, kit, devices, pair, (top.gate, bottom.gate, top.drain, bottom.drain),
                    levels)
 
+        # The lower drain bar of a gain cell is widened downwards, away from
+        # the vias above it, because the upper one sees about 1 fF more to
+        # the VSS ring just above it. The input pair's bars are long enough
+        # that the extra width would overdo it.
+        lower_width = 0.5 if index == 0 else LOWER_BAR_WIDTH
         canvas.hwire(3, units_left, ring[2] + 0.5, bar_top, 0.5)
-        canvas.hwire(3, units_left, ring[2] + 0.5, bar_bottom, 0.5)
+        canvas.metal(3, units_left, bar_bottom + 0.25 - lower_width, ring[2] + 0.5, bar_bottom + 0.25)
         x = ring[2] + (2.4 if index >= len(chain_names) - 2 else 0.0)
         previous_end = ring[2] + 0.5
         incoming_top = top.drain
