@@ -9,7 +9,7 @@ PYTHON    ?= python3
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml %.benches.toml,$(CONFIGS))
 
-.PHONY: all requirements logic model model-typical sizing test sweep signoff check crossed rc clean
+.PHONY: all requirements logic model model-typical sizing test sweep signoff check crossed rc kit clean
 
 all: logic model extracted
 
@@ -110,8 +110,9 @@ crossed: logic extracted
 # every failure is kept in the record.
 RC := signoff/rc/rc.toml
 
+# Two cores, so that no more than two simulations run at once.
 rc: layout
-	-signoff run $(RC)
+	-signoff run -j 2 $(RC)
 	{ echo "# Results with wire resistance"; echo; \
 	  echo "Written by \`make rc\` (doc/results_table.py) from the run of $$(date -u +%Y-%m-%d),"; \
 	  echo "drawn cells on Magic's RC netlist, the other blocks schematic, nominal devices. Values outside a row's limit are marked missed."; echo; \
@@ -119,6 +120,22 @@ rc: layout
 	    --netlist "extracted with wire resistance"; \
 	} > signoff/rc/results.md.new
 	mv signoff/rc/results.md.new signoff/rc/results.md
+
+# ---------------------------------------------------------------- kit decks
+# The kit's full DRC with density and antenna on the copy with no-fill, and
+# its KLayout LVS against the CDL in the form that deck extracts. Run once on
+# every drawn cell and recorded; the lone-cell density minimums are expected.
+KIT_DRC := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
+KIT_LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
+
+kit: layout
+	mkdir -p build/kit
+	$(PYTHON) layout/cdl.py circuits/postamp.spice build/kit/postamp.cdl \
+	  --drawn build/layout/postamp_lvs.json --gds build/layout/postamp.gds
+	$(PYTHON) $(KIT_LVS) --layout=build/layout/postamp.gds --netlist=build/kit/postamp.cdl \
+	  --topcell=postamp --run_dir=build/kit/lvs
+	-$(PYTHON) $(KIT_DRC) --path=build/layout/postamp_nofill.gds --topcell=postamp --mp=1 \
+	  --density_thr=1 --antenna --run_dir=build/kit/drc
 
 clean:
 	rm -rf build
