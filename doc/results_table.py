@@ -18,6 +18,7 @@ NETLIST = {
     "postamp_ac":    "extracted",
     "postamp_ac_gate": "extracted, gate capacitance counted once",
     "postamp_tran":  "extracted",
+    "postamp_step":  "extracted",
     "postamp_loop":  "extracted",
     "postamp_noise": "extracted",
     "sweep":         "transistors, post-amplifier extracted",
