@@ -712,7 +712,7 @@ agree within 1 fF.
 
 .. figure:: plots/postamp_layout.png
 
-   Layout of the post-amplifier, 382.65 by 173.29 um.
+   Layout of the post-amplifier, 414.67 by 177.29 um.
 
 ``signoff/postamp.toml`` holds the drawn cell: DRC with no violation, an
 LVS match, Magic's extraction, and the largest P-N difference of extracted

@@ -519,7 +519,8 @@ drawing. Those run folders were not kept.
    At ``pre_layout=0`` the same copy gave 1095.4 MHz at ss_cold and
    1018.7 MHz at ff_cold, also without a peak, so that netlist now overstates
    the bandwidth and the gate-once figure is the one to design to. The
-   supply current is unchanged at 3.38 mA at ss_cold.
+   supply current is unchanged at 3.38 mA at ss_cold. A flat response did
+   not mean a sound one, and note 5.20 sets the caps back to 5.0 and 12.5 um.
 
 5.16 Mirror diodes away from their tails
    The diodes of IGM and IOUT stood in the loop row, and the reference
@@ -550,8 +551,7 @@ drawing. Those run folders were not kept.
    1.50 fF. Splitting each load into two half-width stripes, D A B B A D, put
    the upper load beside both dummies and the wiring balance rose to
    1.21 fF. D A B A B D gives 1.09 fF against 1.0 fF, the upper drain of every
-   stage still carrying about 1 fF more to VSS. Both rows stay in
-   ``signoff/pending`` with these figures.
+   stage still carrying about 1 fF more to VSS. Note 5.21 closes both rows.
 
 5.19 Kit DRC and LVS
    The kit's full DRC deck with density and antenna rules was run once on
@@ -571,7 +571,132 @@ drawing. Those run folders were not kept.
    reduction, not of connectivity, and netgen matches the cell. The
    integrator must run the kit's LVS with the loads written as two parallel
    stripes in the CDL, or accept netgen's match, and must merge the no-fill
-   copy into the chip before fill.
+   copy into the chip before fill. Note 5.23 closes both findings.
+
+5.20 Neutralisation across the gate-drain range
+   The gate-drain overlap of the drawn devices lies between the extracted
+   netlist at ``pre_layout=0`` (Magic's poly-to-Metal1 coupling alone) and at
+   ``pre_layout=1`` (the kit's estimate on top of it), so the neutralisation
+   must hold over that whole range and not at the gate-once point only. The
+   criterion, on each of the three netlists at ss_cold and ff_cold (the
+   highest gain), is at most 1 dB of peaking over the gain at 10 MHz
+   anywhere up to 20 GHz (``peaking_db`` of ``postamp_ac``), at most 5%
+   overshoot of a 0.1 mV differential step (``postamp_step``), and at least
+   60 degrees of offset-loop margin (``postamp_loop``). The caps of note 5.15
+   (5.5 and 13.5 um) gave no peaking at ``pre_layout=0`` (0.012 dB at
+   ss_cold), but the response fell from -2.35 dB at 1 GHz to -31.7 dB at
+   2 GHz, and the step overshot by 11.1% at ss_cold and 5.2% at ff_cold.
+   Only the caps were changed on a copy of that netlist, at ss_cold.
+
+   The following table gives those runs.
+
+   ==============  ===================  ========================
+   Caps (um)       Step overshoot (%)   ``postamp_ac_gate`` (MHz)
+   ==============  ===================  ========================
+   5.5 and 13.5    11.1                 735.4
+   5.0 and 12.5    4.4                  608.5
+   4.75 and 12.0   2.4                  566.8
+   4.5 and 11.5    1.1                  533.3
+   ==============  ===================  ========================
+
+   5.0 and 12.5 um were kept. On the final cell every netlist meets the
+   criterion, as the next table shows (pl0 and pl1 are the extracted netlist
+   at ``pre_layout=0`` and ``1``, gate-once the netlist of
+   ``postamp_ac_gate``). The gate-once step and loop runs take the
+   ``pre_layout=0`` run folders with their cells rewritten as
+   ``measure/gate_once.py`` does.
+
+   =========  =======  ============  =============  ==========  ===========
+   Netlist    Corner   Peaking (dB)  Overshoot (%)  Bandwidth   Margin (deg)
+                                                    (MHz)
+   =========  =======  ============  =============  ==========  ===========
+   pl0        ss_cold  0.013         4.54           812.7       87.4
+   pl0        ff_cold  0.000         1.73           842.1       86.5
+   gate-once  ss_cold  0.018         1.71           612.4       87.2
+   gate-once  ff_cold  0.001         0.40           647.6       86.1
+   pl1        ss_cold  0.020         1.30           579.7       87.1
+   pl1        ff_cold  0.001         0.27           617.9       88.1
+   =========  =======  ============  =============  ==========  ===========
+
+   The overshoot is largest at ``pre_layout=0``, where the caps cancel the
+   most, and the project row ``postamp_step_overshoot`` holds it within 5% at
+   every corner on the netlist that signoff simulates (3.17% at tt and
+   4.73% at ss_hot). ``postamp_bandwidth_gate`` gives 612.4, 647.6,
+   678.8 and 688.8 MHz at ss_cold, ff_cold, tt and ss_hot, so the 600 MHz
+   limit holds, and the 660 MHz target at ss_cold is missed (note 5.22). The
+   gain mismatch over ten samples (``postamp_ac``, ``pre_layout=0``) has a
+   sigma of 0.214 dB at ss_cold and 0.199 dB at ff_cold, with the lowest
+   samples at 52.85 and 52.56 dB. The step's mismatch was not run.
+
+5.21 Wiring balance and P-N coupling closed
+   The upper drain bar of each gain cell runs 2.3 um under the VSS ring and
+   carried about 1 fF more than the lower one (note 5.18). Widening the
+   lower bar symmetrically to 0.9 um balanced the cells but put it 0.16 um
+   from a Via2 pad (M3.b), and the small neutralising caps at 1.62 um broke
+   TM1.b. The lower bar is now widened downwards only, the input pair keeps
+   its 0.5 um bars (the wider bar there gave 2.25 fF of imbalance), and the
+   small caps stand 1.72 um apart. The s1 coupling came from the input
+   neutralising caps, since the cell without them read 1.02 fF. Each
+   12.5 um bottom plate lay over the drain strips and bar of both devices.
+   The input pair is now drawn in runs of nine units (A9 B18 A9, still
+   common-centroid), each cap sits over a run of its own device and is
+   lifted 1 um towards its own bar. That gave 1.84 fF, and a lift of 2 um
+   gave 1.51 fF but 1.03 fF of s1 imbalance. ``balance`` on the final cell
+   reads 0.303 fF of largest difference and 1.84 fF of largest coupling, and
+   ``signoff run signoff/postamp.toml`` passes (DRC, LVS, extraction, both
+   rows, and the missing gate via caught by LVS).
+
+5.22 Bandwidth target at ss_cold
+   With the caps of note 5.20 the gate-once bandwidth is 612.4 MHz at ss_cold
+   against the 660 MHz target. The caps cannot buy it back, because 5.5 and
+   13.5 um already overshoot by 11% at ``pre_layout=0``. Three layout
+   attempts at less capacitance were run, each on a copy of the final cell
+   with ``postamp_ac_gate`` at ss_cold.
+
+   The following table gives the three attempts.
+
+   =========================================  ==============  ==========
+   Attempt                                    Chain wiring    Bandwidth
+                                              (fF)            (MHz)
+   =========================================  ==============  ==========
+   Input pair in runs, caps over own drains   421.1           612.4
+   Loads as one stripe each, not split        421.4           612.2
+   Upper bars 0.3 um, lower bars 0.5 um       416.8           614.0
+   =========================================  ==============  ==========
+
+   The first attempt is the one of note 5.21, which was kept. The cell
+   before it gave 609.7 MHz, with the DRC mends of that note not yet made.
+   The wiring is about 16 fF of the roughly 100 fF on a gain-cell node that
+   six equal stages of 0.81 kohm imply at 612 MHz, so trimming it cannot
+   give the 8% needed. The narrower bars gave 1.5 MHz
+   and were not kept, because less node capacitance with the same caps
+   raises the overshoot, which is already 4.73% at ss_hot. The target
+   stays in ``signoff/pending`` with its best figure.
+
+5.23 Kit DRC and LVS closed
+   The no-fill copy now draws every no-fill layer in two tiles of 207.1 um
+   with 0.5 um between them, because the kit's DRC merges touching shapes
+   before it applies GFil.i. ``make kit`` ran the kit's full DRC with density
+   and antenna on ``postamp_nofill.gds`` (67 s) and found only the global
+   density minimums of a lone cell (AFil.g, M1.j to M5.j, TM2.c, one item
+   each), which chip fill resolves. Antenna found nothing. For the kit's LVS,
+   ``layout/cdl.py`` now writes the cell as that deck extracts it. The kit's
+   tap PCells carry a substrate marker, so the deck puts every MOS and rppd
+   body on a substrate net joined to VSS by one ptap1 device, whose area and
+   perimeter the CDL takes from the drawn tap (2662.5 um2 and 8674.3 um). The
+   split loads are written as two half-width stripes, the filter cap as its
+   three MIM squares, the input bias resistors at their drawn 629.98 um, and
+   the shorted dummies as ``layout/postamp.py`` records them. The kit's LVS
+   then matches (``make kit``, 10 s).
+
+5.24 No-fill on the metals alone
+   A copy of the checked cell with no-fill tiles on the seven metal layers
+   only (8, 10, 30, 50, 67, 126 and 134, datatype 23) passed Magic's LVS with
+   its 948 devices, but the extracted wiring on the chain fell from 421 fF
+   to 88 fF, because Magic's obstruction types on the metal planes shield the
+   wiring from its coupling. The checked cell therefore carries no no-fill
+   at all, and ``build/layout/postamp_nofill.gds`` holds every layer's
+   no-fill for the chip. The item stays in ``signoff/pending``.
 
 6. Model, Logic and Flow
 ========================
