@@ -698,6 +698,22 @@ drawing. Those run folders were not kept.
    at all, and ``build/layout/postamp_nofill.gds`` holds every layer's
    no-fill for the chip. The item stays in ``signoff/pending``.
 
+5.25 Rectifier noise with wire resistance
+   ``make rc`` (Magic's RC netlist, ss_cold and ss_hot, nominal devices) gave
+   the results in ``signoff/rc/results.md``. Gain and bandwidth hold (52.91
+   and 51.12 dB, 801.1 and 884.8 MHz), but the rectifier noise at ss_hot
+   reads 25.65 mV against 25 mV, where the capacitance-only netlist gives
+   24.53 mV. With wire resistance the post-amplifier's supply current falls
+   from 4.904 to 4.836 mA and the gain by 0.54 dB at ss_hot, which points to
+   tail sources that sit above their diode's through the VSS wiring. The
+   noise still rises, so the input-referred noise grows by about 11%. Two
+   mends were run on a copy of the final cell (``postamp_noise`` on the RC
+   netlist at ss_hot). A 1 um Metal2 gate bus on the input pair, in place of
+   0.26 um, gave 25.27 mV, and a 2.1 um Metal4 source bar on top of it gave
+   25.30 mV. Neither meets the limit, and the wider bus adds 2.3 fF to each
+   s1 node, so neither was kept. The per-tail currents with wire resistance
+   were not measured. The row stays in ``signoff/pending``.
+
 6. Model, Logic and Flow
 ========================
 
