@@ -704,15 +704,26 @@ drawing. Those run folders were not kept.
    and 51.12 dB, 801.1 and 884.8 MHz), but the rectifier noise at ss_hot
    reads 25.65 mV against 25 mV, where the capacitance-only netlist gives
    24.53 mV. With wire resistance the post-amplifier's supply current falls
-   from 4.904 to 4.836 mA and the gain by 0.54 dB at ss_hot, which points to
-   tail sources that sit above their diode's through the VSS wiring. The
-   noise still rises, so the input-referred noise grows by about 11%. Two
-   mends were run on a copy of the final cell (``postamp_noise`` on the RC
-   netlist at ss_hot). A 1 um Metal2 gate bus on the input pair, in place of
-   0.26 um, gave 25.27 mV, and a 2.1 um Metal4 source bar on top of it gave
-   25.30 mV. Neither meets the limit, and the wider bus adds 2.3 fF to each
-   s1 node, so neither was kept. The per-tail currents with wire resistance
-   were not measured. The row stays in ``signoff/pending``.
+   from 4.904 to 4.836 mA and its gain by 0.54 dB at ss_hot.
+
+   An operating point and a 10 MHz AC point of both netlists at ss_hot
+   (the ``postamp_ac`` decks with their control lines replaced) show where.
+   Every tail's gate-source voltage lies within 1.1 mV of its diode's, the
+   first two tails' above it, so the mirrors are not the cause. The second
+   cell loses 0.34 dB of the 0.54 dB, and each later cell under 0.1 dB. Its
+   tail drain (s2_t) sits at 148 to 163 mV against 177.8 mV, at the edge of
+   saturation. VDD sags by up to 16 mV at the loads, and s1 spreads over
+   26 mV (648 to 674 mV against 683.1 mV) along its 0.5 um Metal3 drain bars,
+   which carry the first stage's 1 mA a side. The lower gain of the second
+   cell raises the share of its noise at the input.
+
+   Two mends were run on a copy of the final cell (``postamp_noise`` on the
+   RC netlist at ss_hot) before this was known. A 1 um Metal2 gate bus on
+   the input pair, in place of 0.26 um, gave 25.27 mV, and a 2.1 um Metal4
+   source bar on top of it gave 25.30 mV. Neither meets the limit, and the
+   wider bus adds 2.3 fF to each s1 node, so neither was kept. A lower drop
+   on the s1 bars and the first-stage VDD feed was not tried. The row stays
+   in ``signoff/pending``.
 
 6. Model, Logic and Flow
 ========================
