@@ -207,6 +207,14 @@ failures included, are written to `signoff/crossings/results.md`:
 
     make crossed
 
+The drawn post-amplifier's benches also run on Magic's RC netlist at ss_cold
+and ss_hot, outside CI, with the results in `signoff/rc/results.md`, and the
+kit's own DRC (with density and antenna) and KLayout LVS run on the drawn cell
+and its no-fill copy, with
+
+    make rc
+    make kit
+
 The tests (build from source, measurement tests, `signoff run` on each
 configuration in `signoff/`, and the pending list) run with
 
