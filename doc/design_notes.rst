@@ -687,7 +687,7 @@ drawing. Those run folders were not kept.
    split loads are written as two half-width stripes, the filter cap as its
    three MIM squares, the input bias resistors at their drawn 629.98 um, and
    the shorted dummies as ``layout/postamp.py`` records them. The kit's LVS
-   then matches (``make kit``, 10 s).
+   then matches (``make kit``, 12 s).
 
 5.24 No-fill on the metals alone
    A copy of the checked cell with no-fill tiles on the seven metal layers
