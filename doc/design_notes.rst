@@ -714,16 +714,19 @@ drawing. Those run folders were not kept.
    tail drain (s2_t) sits at 148 to 163 mV against 177.8 mV, at the edge of
    saturation. VDD sags by up to 16 mV at the loads, and s1 spreads over
    26 mV (648 to 674 mV against 683.1 mV) along its 0.5 um Metal3 drain bars,
-   which carry the first stage's 1 mA a side. The lower gain of the second
-   cell raises the share of its noise at the input.
+   which carry the first stage's 1 mA a side, and s2_t itself spreads over
+   15 mV along the tail's drain bars.
 
-   Two mends were run on a copy of the final cell (``postamp_noise`` on the
-   RC netlist at ss_hot) before this was known. A 1 um Metal2 gate bus on
-   the input pair, in place of 0.26 um, gave 25.27 mV, and a 2.1 um Metal4
-   source bar on top of it gave 25.30 mV. Neither meets the limit, and the
-   wider bus adds 2.3 fF to each s1 node, so neither was kept. A lower drop
-   on the s1 bars and the first-stage VDD feed was not tried. The row stays
-   in ``signoff/pending``.
+   Three mends were run on copies of the final cell (``postamp_noise`` on
+   the RC netlist at ss_hot). A 1 um Metal2 gate bus on the input pair, in
+   place of 0.26 um, gave 25.27 mV, and a 2.1 um Metal4 source bar on top of
+   it gave 25.30 mV. A second Metal4 strap across the tail rows of every
+   cell, which should lift s2_t, gave 25.97 mV, and its vias also broke
+   V3.a where they met the pair's source straps. None meets the limit, the
+   wider bus adds 2.3 fF to each s1 node, and none was kept. The cause is
+   therefore not established. A lower drop on the s1 bars and the
+   first-stage VDD feed was not tried. The row stays in
+   ``signoff/pending``.
 
 6. Model, Logic and Flow
 ========================
