@@ -723,9 +723,27 @@ drawing. Those run folders were not kept.
    it gave 25.30 mV. A second Metal4 strap across the tail rows of every
    cell, which should lift s2_t, gave 25.97 mV, and its vias also broke
    V3.a where they met the pair's source straps. None meets the limit, the
-   wider bus adds 2.3 fF to each s1 node, and none was kept. The cause is
-   therefore not established. A lower drop on the s1 bars and the
-   first-stage VDD feed was not tried. The row stays in
+   wider bus adds 2.3 fF to each s1 node, and none was kept.
+
+   The ``postamp_noise`` deck of ``make rc`` at ss_hot was then rerun with
+   the wire resistors of chosen nets set to 1 mohm. The following table
+   gives the runs.
+
+   ============================================  ==========  ===============
+   Wire resistors set to 1 mohm                  Resistors   Noise (mV)
+   ============================================  ==========  ===============
+   none                                          0           25.65
+   VSS                                           8371        25.73
+   VDD                                           74          23.80
+   INP, INN, inp_g, inn_g, s1_p, s1_n, s1_t      773         23.68
+   ============================================  ==========  ===============
+
+   The excess lies in the VDD feed of the loads and in the input stage's
+   own wiring, each alone enough to bring the figure under 25 mV, and not
+   in the VSS wiring of the mirrors. Each load stripe reaches the VDD rail
+   through its own narrow Metal4 column, so a column's resistance is in
+   series with one side only. Strengthening the load columns and the
+   input-stage wiring was not tried, and the row stays in
    ``signoff/pending``.
 
 6. Model, Logic and Flow
