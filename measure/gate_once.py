@@ -3,19 +3,15 @@
 # =============================================================================
 
 import argparse
-import os
 import pathlib
 import re
-import subprocess
 
-from measure import post, postamp, waves
+from measure import deck, post, postamp, waves
 
 # ---------------------------------------------------------------- bench files
 DECK     = pathlib.Path("benches/postamp_ac.spice")
-FIXTURE  = pathlib.Path("benches/fixture.inc")
 NETLIST  = "cells_gate_once.spice"
-RUN_DECK = "postamp_ac_gate_run.sp"
-RUN_LOG  = "postamp_ac_gate_run.log"
+RUN_NAME = "postamp_ac_gate_run"
 
 # ---------------------------------------------------------------- rewrite
 CELL       = "postamp"
@@ -86,39 +82,14 @@ def counted_once(text):
     return rewritten, summary
 
 
-def run_deck(template, header, netlist, fixture):
-    """The AC deck with the kit header, the rewritten cells and the fixture by path."""
-    lines = template.splitlines()
-    if not lines:
-        raise ValueError("the bench deck is empty")
-    body = "\n".join(lines[1:])
-    include = f".include {FIXTURE.name}"
-    if include not in body:
-        raise ValueError(f"the bench deck has no '{include}'")
-    body = body.replace(include, f".include {fixture}")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n"
-
-
 # ---------------------------------------------------------------- command
 
 def simulate(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise OSError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    text, summary = counted_once(pathlib.Path(netlist).read_text())
+    header, netlist = deck.kit_files()
+    text, summary = counted_once(netlist.read_text())
     (folder / NETLIST).write_text(text)
-    deck = run_deck(DECK.read_text(), pathlib.Path(header).resolve(), (folder / NETLIST).resolve(),
-                    FIXTURE.resolve())
-    (folder / RUN_DECK).write_text(deck)
-    for table in (postamp.AC_TABLE, postamp.OP_TABLE):
-        (folder / table).unlink(missing_ok=True)
-    with open(folder / RUN_LOG, "w") as log:
-        done = subprocess.run(["ngspice", "-b", RUN_DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise OSError(f"ngspice stopped with code {done.returncode}, see {folder / RUN_LOG}")
-    if re.search(r"^\s*error", (folder / RUN_LOG).read_text(), flags=re.M | re.I):
-        raise OSError(f"ngspice reported an error, see {folder / RUN_LOG}")
+    deck.run(folder, RUN_NAME, deck.assemble(DECK, header, (folder / NETLIST).resolve()),
+             tables=(postamp.AC_TABLE, postamp.OP_TABLE))
     return [f"{summary['devices']} MOS lines at pre_layout=1, {summary['removed']} gate couplings "
             f"of {summary['removed_fF']:.6g} fF removed"]
 

@@ -67,21 +67,6 @@ def test_a_netlist_it_cannot_read_fails(spoil):
         gate_once.counted_once(spoil(CELLS))
 
 
-# ---------------------------------------------------------------- deck
-
-def test_deck_includes_the_header_and_the_rewritten_cells():
-    template = "title line\n.include fixture.inc\nXamp a b postamp\n.end\n"
-    deck = gate_once.run_deck(template, "/h/header.spice", "/r/cells.spice", "/p/fixture.inc")
-    lines = deck.splitlines()
-    assert lines[:3] == ["title line", ".include /h/header.spice", ".include /r/cells.spice"]
-    assert ".include /p/fixture.inc" in lines and ".include fixture.inc" not in lines
-
-
-def test_deck_without_the_fixture_fails():
-    with pytest.raises(ValueError):
-        gate_once.run_deck("title\nXamp a b postamp\n", "h", "n", "f")
-
-
 # ---------------------------------------------------------------- figures
 
 FREQUENCY = np.logspace(5, math.log10(2e10), 214)
