@@ -367,3 +367,356 @@ def generate(keys, spec_path, gds_path):
     subprocess.run(["klayout", "-zz", "-rd", "pcell_spec=" + spec_path, "-rd",
                     "pcell_gds=" + gds_path, "-r", os.path.abspath(__file__)],
                    check=True, env=environment)
+
+
+# =============================================================================
+# rows, resistor banks, capacitors and the routing channel
+# =============================================================================
+
+NWELL = (31, 0)
+TOP_VIA = 5
+NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+NTAP_WIDTH = 1.0
+BUS_PITCH = 0.7
+BAR_PITCH = 0.8
+PIN_PITCH = 0.9
+TRACK_PITCH = 0.9
+
+
+def device_key(kind, w, l, ng):
+    return "%s_w%g_l%g_ng%d" % (kind, w, l, ng)
+
+
+def ntap_key(w, l):
+    return "ntap_w%g_l%g" % (w, l)
+
+
+def ntap(kit, w, l):
+    key = ntap_key(snap(w), snap(l))
+    kit.keys.setdefault(key, ("ntap1", {"w": param(snap(w)), "l": param(snap(l))}))
+    return kit.cell(key)
+
+
+def port(canvas, text, level, x, y):
+    """Port label on both the pin and the text purpose of a metal."""
+    canvas.label(text, level, x, y)
+    canvas.cell.add(canvas.gdstk.Label(text, (snap(x), snap(y)), layer=PIN[level][0], texttype=25))
+
+
+def no_fill(canvas, x0, y0, x1, y1):
+    for layer in NO_FILL:
+        canvas.rect(layer, x0, y0, x1, y1)
+
+
+class Transistor:
+    """A schematic MOS drawn as units of unit_fingers fingers each."""
+
+    def __init__(self, name, device, unit_fingers=None):
+        self.name = name
+        self.drain, self.gate, self.source, self.body = device["nets"][:4]
+        self.kind = "pmos" if device["model"].endswith("pmos") else "nmos"
+        p = device["params"]
+        self.w, self.l = um(p["w"]), um(p["l"])
+        self.ng = int(round(p.get("ng", 1)))
+        self.finger = snap(self.w / self.ng)
+        if unit_fingers is None:
+            unit_fingers = 2 if self.ng % 2 == 0 else 1
+        if self.ng % unit_fingers:
+            raise ValueError("%s: %d fingers do not split into units of %d" % (name, self.ng, unit_fingers))
+        self.unit_fingers = unit_fingers
+        self.units = self.ng // unit_fingers
+        self.key = device_key(self.kind, snap(self.finger * unit_fingers), self.l, unit_fingers)
+
+    def pcell(self):
+        return (self.kind, {"w": param(snap(self.finger * self.unit_fingers)), "l": param(self.l),
+                            "ng": self.unit_fingers})
+
+
+def unit_at(kit, key, x, top):
+    probe = Unit(kit, key, 0, 0, False)
+    unit = Unit(kit, key, x, top - probe.height, False)
+    unit.strips = sorted(set(round(s, 4) for s in unit.strips))
+    unit.fingers = sorted(set((round(a, 4), round(b, 4)) for a, b in unit.fingers))
+    return unit
+
+
+class Block:
+    """A placed group: its box and the pins that the channel joins."""
+
+    def __init__(self, name):
+        self.name = name
+        self.box = None
+        self.pins = []
+
+    def grow(self, x0, y0, x1, y1):
+        if self.box is None:
+            self.box = [x0, y0, x1, y1]
+        else:
+            self.box = [min(self.box[0], x0), min(self.box[1], y0),
+                        max(self.box[2], x1), max(self.box[3], y1)]
+
+
+def well_ring(canvas, kit, x0, y0, x1, y1, well):
+    """Substrate-tap ring ('p') or n-well ring ('n') whose inner edge is the box."""
+    if well == "p":
+        return tap_ring(canvas, kit, x0, y0, x1, y1), 0.62
+    t = NTAP_WIDTH
+    left, bottom, right, top = snap(x0 - t), snap(y0 - t), snap(x1 + t), snap(y1 + t)
+    canvas.place(ntap(kit, right - left, t), left, bottom)
+    canvas.place(ntap(kit, right - left, t), left, top - t)
+    canvas.place(ntap(kit, t, top - bottom - 2 * t), left, bottom + t)
+    canvas.place(ntap(kit, t, top - bottom - 2 * t), right - t, bottom + t)
+    canvas.metal(1, left + 0.1, bottom + 0.1, right - 0.1, bottom + t - 0.1)
+    canvas.metal(1, left + 0.1, top - t + 0.1, right - 0.1, top - 0.1)
+    canvas.metal(1, left + 0.1, bottom + 0.1, left + t - 0.1, top - 0.1)
+    canvas.metal(1, right - t + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
+    canvas.rect(NWELL, left - 0.31, bottom - 0.31, right + 0.31, top + 0.31)
+    return (left, bottom, right, top), t
+
+
+def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=None, drain_order=None):
+    """One row of units, gates up: gate buses on Metal2, drain bars on Metal4.
+
+    slots holds Transistor objects, one per unit, or ("dummy", key). Every
+    unit shares the row's source net, which is also the ring's. Each bus and
+    bar leaves the ring on the exit side and ends in a pin of its own.
+    """
+    block = Block(name)
+    units = []
+    cursor = x
+    for slot in slots:
+        key = slot[1] if isinstance(slot, tuple) else slot.key
+        unit = unit_at(kit, key, cursor, top)
+        unit.device = None if isinstance(slot, tuple) else slot
+        units.append(unit)
+        cursor += unit.width + UNIT_GAP
+    devices = [unit.device for unit in units if unit.device]
+    sources = {device.source for device in devices}
+    if len(sources) != 1:
+        raise ValueError("%s: row with sources %s" % (name, sorted(sources)))
+    source = sources.pop()
+    gates = gate_order or sorted({device.gate for device in devices})
+    drains = drain_order or sorted({device.drain for device in devices})
+    gate_y = {net: top + 1.2 + BUS_PITCH * k for k, net in enumerate(gates)}
+    bar_base = top + 1.2 + BUS_PITCH * len(gates) + 0.3
+    drain_y = {net: bar_base + BAR_PITCH * k for k, net in enumerate(drains)}
+    ceiling = bar_base + BAR_PITCH * (len(drains) - 1) + 0.25
+
+    spans = {}
+    middles = []
+    for unit in units:
+        middle = unit.y + unit.height / 2
+        middles.append(middle)
+        if unit.device is None:
+            draw_unit(canvas, kit, unit, dummy=True)
+            canvas.stack(unit.strips[0], middle, 1, 4)
+            continue
+        device = unit.device
+        draw_unit(canvas, kit, unit, drain_to=drain_y[device.drain], source_mode="m4")
+        centre = sum(unit.fingers[0]) / 2
+        # A single narrow finger gets a gate bar wide enough for its contact.
+        for layer in (POLY,):
+            canvas.rect(layer, centre - 0.27, unit.top + 0.18, centre + 0.27, unit.top + 0.55)
+        canvas.metal(1, centre - 0.27, unit.top + 0.27, centre + 0.27, unit.top + 0.53)
+        canvas.metal(2, centre - 0.27, unit.top + 0.27, centre + 0.27, unit.top + 0.53)
+        canvas.vwire(1, centre, unit.top + 0.3, gate_y[device.gate], 0.2)
+        canvas.stack(centre, gate_y[device.gate], 1, 2)
+        spans.setdefault(("gate", device.gate), []).append(centre)
+        for index, strip in enumerate(unit.strips):
+            if index % 2 == 1:
+                canvas.via(3, strip, drain_y[device.drain])
+                spans.setdefault(("drain", device.drain), []).append(strip)
+
+    first, last = units[0], units[-1]
+    inner = (first.x - 0.9, min(unit.y for unit in units) - 0.9, last.x + last.width + 0.9,
+             ceiling + 0.5)
+    ring, t = well_ring(canvas, kit, *inner, well)
+    source_y = (min(middles) + max(middles)) / 2
+    source_half = max(0.35, (max(middles) - min(middles)) / 2 + 0.35)
+
+    # pins beside the ring
+    nets = [("gate", net) for net in gates] + [("drain", net) for net in drains] + [("source", source)]
+    step = PIN_PITCH if exit == "right" else -PIN_PITCH
+    start = ring[2] + 1.2 if exit == "right" else ring[0] - 1.2
+    for k, (role, net) in enumerate(nets):
+        px = snap(start + step * k)
+        if role == "gate":
+            y = gate_y[net]
+            xs = spans[(role, net)] + [px]
+            canvas.hwire(2, min(xs) - 0.2, max(xs) + 0.2, y, 0.3)
+            block.pins.append((net, px, y, 2))
+        elif role == "drain":
+            y = drain_y[net]
+            xs = spans[(role, net)] + [px]
+            canvas.hwire(4, min(xs) - 0.25, max(xs) + 0.25, y, 0.5)
+            block.pins.append((net, px, y, 4))
+        else:
+            y = source_y
+            canvas.metal(4, min(first.x, px) - 0.3, y - source_half, max(last.x + last.width, px) + 0.3,
+                         y + source_half)
+            block.pins.append((net, px, y, 4))
+    for side in (ring[0] + t / 2, ring[2] - t / 2):
+        canvas.stack(side, source_y, 1, 4)
+    block.grow(ring[0] - 0.31, ring[1] - 0.31, ring[2] + 0.31, ring[3] + 0.31)
+    ends = [pin[1] for pin in block.pins]
+    block.grow(min(ends) - 0.5, ring[1], max(ends) + 0.5, ring[3])
+    block.units = units
+    block.ring = ring
+    block.source = source
+    return block
+
+
+def draw_bank(canvas, kit, name, x, y, resistors, facing="up", dummy=True):
+    """Vertical rppd stripes, each resistor a serpentine of an even count.
+
+    resistors is a list of (name, nets, w, l, count). Both ends of every
+    resistor come out at its facing end, where its pins are. Dummy stripes
+    at each end have their ends tied together.
+    """
+    block = Block(name)
+    stripes = []
+    for resistor in ([("dummy", None, resistors[0][2], resistors[0][3], 1)] if dummy else []) \
+            + list(resistors) + ([("dummy", None, resistors[-1][2], resistors[-1][3], 1)] if dummy else []):
+        label, nets, w, l, count = resistor
+        if label != "dummy" and count % 2:
+            raise ValueError("%s: %s needs an even stripe count" % (name, label))
+        piece = snap(l / count)
+        key = rppd_key(w, piece)
+        kit.keys.setdefault(key, ("rppd", {"w": param(w), "l": param(piece), "b": 0}))
+        group = []
+        for _ in range(count):
+            canvas.place(kit.cell(key), x + 0.2, y)
+            stripe = {"x": snap(x + 0.2 + w / 2), "low": y - 0.28, "high": y + piece + 0.28, "w": w}
+            group.append(stripe)
+            x += w + 0.4 + RES_GAP
+        stripes.append((label, nets, group))
+        block.grow(x - w - 0.4 - RES_GAP - 0.2, y - 0.8, x - RES_GAP + 0.2, y + piece + 0.8)
+    near = "high" if facing == "up" else "low"
+    far = "low" if facing == "up" else "high"
+    for label, nets, group in stripes:
+        if label == "dummy":
+            stripe = group[0]
+            canvas.vwire(1, stripe["x"], stripe["low"], stripe["high"], 0.3)
+            continue
+        for index in range(1, len(group)):
+            end = far if index % 2 == 1 else near
+            canvas.hwire(1, group[index - 1]["x"] - 0.15, group[index]["x"] + 0.15, group[index][end], 0.3)
+        block.pins.append((nets[0], group[0]["x"], group[0][near], 1))
+        block.pins.append((nets[1], group[-1]["x"], group[-1][near], 1))
+    block.stripes = stripes
+    return block
+
+
+def draw_mim(canvas, kit, name, key, side, x, y, nets, facing="down", offset=None):
+    """MIM with both plates brought out below (or above) it on Metal5."""
+    block = Block(name)
+    canvas.place(kit.cell(key), x, y)
+    plate = kit.boxes(key, METAL[6])
+    a, b, c, d = max(plate, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    top_plate = (x + a, y + b, x + c, y + d)
+    offset = side / 4 if offset is None else offset
+    top_x = snap(x + side / 2 - offset)
+    bottom_x = snap(x + side / 2 + offset)
+    if facing == "down":
+        land = y - 3.2
+        canvas.metal(6, top_x - 0.85, land - 0.85, top_x + 0.85, top_plate[1] + 1.0)
+        canvas.vwire(5, bottom_x, land - 0.3, y - 0.3, 0.6)
+    else:
+        land = y + side + 3.2
+        canvas.metal(6, top_x - 0.85, top_plate[3] - 1.0, top_x + 0.85, land + 0.85)
+        canvas.vwire(5, bottom_x, y + side + 0.3, land + 0.3, 0.6)
+    canvas.stack(top_x, land, 5, 6)
+    block.pins.append((nets[0], top_x, land, 5))
+    block.pins.append((nets[1], bottom_x, land, 5))
+    block.grow(x - 0.6, min(y, land) - 0.9, x + side + 0.6, max(y + side, land) + 0.9)
+    return block
+
+
+class Channel:
+    """Horizontal Metal4 tracks, one a net, with Metal3 drops to every pin."""
+
+    def __init__(self, y0, order, widths=None):
+        self.y0 = y0
+        self.order = list(order)
+        self.widths = widths or {}
+        self.track = {}
+        y = y0
+        for net in self.order:
+            half = self.widths.get(net, 0.4) / 2
+            y += half
+            self.track[net] = snap(y + 0.5)
+            y += half + TRACK_PITCH - 0.4
+        self.y1 = y + 1.0
+
+    def route(self, canvas, pins, pairs=(), stubs=None):
+        by_net = {}
+        for net, x, y, level in pins:
+            if net not in self.track:
+                raise ValueError("no track for net %s" % net)
+            by_net.setdefault(net, []).append((x, y, level))
+        drops = []
+        for net, points in by_net.items():
+            ty = self.track[net]
+            width = 0.3 if net not in self.widths else min(1.0, self.widths[net])
+            for x, y, level in points:
+                if level < 3:
+                    canvas.stack(x, y, level, 3)
+                elif level > 3:
+                    canvas.stack(x, y, 3, level)
+                canvas.vwire(3, x, min(y, ty) - 0.2, max(y, ty) + 0.2, width)
+                canvas.stack(x, ty, 3, 4)
+                drops.append((net, x, min(y, ty), max(y, ty), width))
+        for index, (net, x, y0, y1, width) in enumerate(drops):
+            for other, ox, oy0, oy1, owidth in drops[index + 1:]:
+                if other != net and abs(ox - x) < (width + owidth) / 2 + 0.45 and oy0 < y1 + 0.5 and y0 < oy1 + 0.5:
+                    raise ValueError("drops of %s and %s collide at x %.2f" % (net, other, x))
+        spans = {net: [min(p[0] for p in points), max(p[0] for p in points)]
+                 for net, points in by_net.items()}
+        for net, extra in (stubs or {}).items():
+            spans[net] = [min(spans[net][0], extra[0]), max(spans[net][1], extra[1])]
+        for first, second in pairs:
+            a, b = spans[first], spans[second]
+            length = max(a[1] - a[0], b[1] - b[0])
+            for span in (a, b):
+                span[1] = span[0] + length
+        for net, (a, b) in spans.items():
+            width = self.widths.get(net, 0.4)
+            canvas.hwire(4, a - 0.4, b + 0.4, self.track[net], width)
+        self.spans = spans
+        return spans
+
+
+# =============================================================================
+# wiring balance of an extracted netlist
+# =============================================================================
+
+def wire_balance(path, pairs, total_name="wiring_ff"):
+    """Print the worst P/N difference of extracted capacitance over the pairs."""
+    total = {}
+    nets = {net for pair in pairs for net in pair}
+    wiring = 0.0
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or not words[0].upper().startswith("C"):
+                continue
+            if len(words) != 4:
+                raise SystemExit("balance: unreadable capacitor line: " + line.strip())
+            text = words[3]
+            if len(text) > 1 and text[-1] in "Ff" and text[-2] in "fpnum":
+                text = text[:-1]
+            value = parse_value(text) * 1e15
+            for net in words[1:3]:
+                name = net.split(".")[-1]
+                if name in nets:
+                    total[name] = total.get(name, 0.0) + value
+                    wiring += value
+    missing = sorted(nets - set(total))
+    if missing:
+        raise SystemExit("balance: no extracted capacitance on " + " ".join(missing))
+    worst = max(abs(total[a] - total[b]) for a, b in pairs)
+    print("pn_mismatch_ff = %.3f" % worst)
+    print("%s = %.2f" % (total_name, wiring))
+    for a, b in pairs:
+        print("* %-6s %7.2f fF  %-6s %7.2f fF" % (a, total[a], b, total[b]))
+    return worst

@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
     Canvas, Kit, METAL, MIM_MAX_AREA, Mos, RES_GAP, STRIP, UNIT_GAP, Unit, cmim_key,
-    draw_unit, gate_bus_y, generate, mos_key, param, parse_value, read_devices, rppd_key,
-    snap, strap, tap_ring, um)
+    draw_unit, gate_bus_y, generate, mos_key, param, read_devices, rppd_key,
+    snap, strap, tap_ring, um, wire_balance)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "postamp.spice")
@@ -910,33 +910,7 @@ def balance(path):
     for index in range(1, 7):
         a, b = (devices["XM%d%s" % (index, side)]["nets"][0] for side in "AB")
         pairs.append((a, b))
-    total = {}
-    chain_nets = {net for pair in pairs for net in pair}
-    wiring = 0.0
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or not words[0].upper().startswith("C"):
-                continue
-            if len(words) != 4:
-                sys.exit("balance: unreadable capacitor line: " + line.strip())
-            text = words[3]
-            if len(text) > 1 and text[-1] in "Ff" and text[-2] in "fpnum":
-                text = text[:-1]
-            value = parse_value(text) * 1e15
-            for net in words[1:3]:
-                name = net.split(".")[-1]
-                if name in chain_nets:
-                    total[name] = total.get(name, 0.0) + value
-                    wiring += value
-    missing = sorted(chain_nets - set(total))
-    if missing:
-        sys.exit("balance: no extracted capacitance on " + " ".join(missing))
-    worst = max(abs(total[a] - total[b]) for a, b in pairs)
-    print("pn_mismatch_ff = %.3f" % worst)
-    print("chain_wiring_ff = %.2f" % wiring)
-    for a, b in pairs:
-        print("* %-6s %7.2f fF  %-6s %7.2f fF" % (a, total[a], b, total[b]))
+    wire_balance(path, pairs, "chain_wiring_ff")
 
 
 if __name__ == "__main__":
