@@ -29,8 +29,8 @@ XRgn    foln   VSS    VSS  rppd w=0.5u l=385u
 * one. The followers keep the rectifier gate load off the post-amplifier.
 XMfp    VSS    folp   bufp bufp sg13_lv_pmos w=40u  l=0.13u ng=4  as=10.2p  ad=6.8p  ps=62.04u pd=41.36u ; gm/ID 14, fT 26 GHz
 XMfn    VSS    foln   bufn bufn sg13_lv_pmos w=40u  l=0.13u ng=4  as=10.2p  ad=6.8p  ps=62.04u pd=41.36u
-XMfsp   bufp   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=12 as=23.8p  ad=20.4p ps=144.8u pd=124.1u ; 150 uA, 15 x IB
-XMfsn   bufn   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=12 as=23.8p  ad=20.4p ps=144.8u pd=124.1u
+XMfsp   bufp   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=15 as=24p    ad=24p   ps=134u   pd=134u   ; 150 uA, 15 fingers of the XMib finger
+XMfsn   bufn   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=15 as=24p    ad=24p   ps=134u   pd=134u
 
 * ----------------------------------------------------------------- second coupling and low-pass
 * First pole at the follower output, second at R2 into the rectifier gate.
@@ -69,13 +69,5 @@ XRlr2   ENVREF VSS    VSS  rppd w=2u   l=462u
 XRlr3   ENVREF VSS    VSS  rppd w=2u   l=462u
 XRlr4   ENVREF VSS    VSS  rppd w=2u   l=462u
 XClr    ENVREF VSS    cap_cmim w=9u    l=9u                                                            ; as XCls, the filter sets no time constant here
-
-* ----------------------------------------------------------------- wire loads
-XCw1    lpfp   VSS    cparasitic c=5f
-XCw2    lpfn   VSS    cparasitic c=5f
-XCw3    bufp   VSS    cparasitic c=5f
-XCw4    bufn   VSS    cparasitic c=5f
-XCw5    top    VSS    cparasitic c=5f
-XCw6    bot    VSS    cparasitic c=5f
 
 .ends rssi

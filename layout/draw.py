@@ -71,7 +71,7 @@ def read_devices(path):
     lines = []
     with open(path) as handle:
         for raw in handle:
-            line = raw.split("$")[0].rstrip()
+            line = raw.split("$")[0].split(";")[0].rstrip()
             if not line or line.startswith("*"):
                 continue
             if line.startswith("+") and lines:
@@ -374,12 +374,15 @@ def generate(keys, spec_path, gds_path):
 # =============================================================================
 
 NWELL = (31, 0)
+PSD = (14, 0)
 TOP_VIA = 5
-NO_FILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+NO_FILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+NO_FILL_ACTIV = (1, 23)
+NO_FILL_POLY = (5, 23)
 NTAP_WIDTH = 1.0
 BUS_PITCH = 0.7
 BAR_PITCH = 0.8
-PIN_PITCH = 0.9
+PIN_PITCH = 1.2
 TRACK_PITCH = 0.9
 
 
@@ -403,8 +406,8 @@ def port(canvas, text, level, x, y):
     canvas.cell.add(canvas.gdstk.Label(text, (snap(x), snap(y)), layer=PIN[level][0], texttype=25))
 
 
-def no_fill(canvas, x0, y0, x1, y1):
-    for layer in NO_FILL:
+def no_fill(canvas, x0, y0, x1, y1, layers=None):
+    for layer in layers or NO_FILL:
         canvas.rect(layer, x0, y0, x1, y1)
 
 
@@ -464,12 +467,14 @@ def well_ring(canvas, kit, x0, y0, x1, y1, well):
     left, bottom, right, top = snap(x0 - t), snap(y0 - t), snap(x1 + t), snap(y1 + t)
     canvas.place(ntap(kit, right - left, t), left, bottom)
     canvas.place(ntap(kit, right - left, t), left, top - t)
-    canvas.place(ntap(kit, t, top - bottom - 2 * t), left, bottom + t)
-    canvas.place(ntap(kit, t, top - bottom - 2 * t), right - t, bottom + t)
-    canvas.metal(1, left + 0.1, bottom + 0.1, right - 0.1, bottom + t - 0.1)
-    canvas.metal(1, left + 0.1, top - t + 0.1, right - 0.1, top - 0.1)
-    canvas.metal(1, left + 0.1, bottom + 0.1, left + t - 0.1, top - 0.1)
-    canvas.metal(1, right - t + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
+    # The side pieces stop short of the corners, where their contacts would
+    # come closer than Cnt.b to those of the top and bottom pieces.
+    canvas.place(ntap(kit, t, top - bottom - 2 * t - 0.6), left, bottom + t + 0.3)
+    canvas.place(ntap(kit, t, top - bottom - 2 * t - 0.6), right - t, bottom + t + 0.3)
+    canvas.metal(1, left + 0.05, bottom + 0.05, right - 0.05, bottom + t - 0.05)
+    canvas.metal(1, left + 0.05, top - t + 0.05, right - 0.05, top - 0.05)
+    canvas.metal(1, left + 0.05, bottom + 0.05, left + t - 0.05, top - 0.05)
+    canvas.metal(1, right - t + 0.05, bottom + 0.05, right - 0.05, top - 0.05)
     canvas.rect(NWELL, left - 0.31, bottom - 0.31, right + 0.31, top + 0.31)
     return (left, bottom, right, top), t
 
@@ -528,6 +533,9 @@ def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=No
                 spans.setdefault(("drain", device.drain), []).append(strip)
 
     first, last = units[0], units[-1]
+    if well == "n":
+        canvas.rect(PSD, first.x - 0.18, min(unit.y for unit in units) - 0.3, last.x + last.width + 0.18,
+                    top + 0.3)
     inner = (first.x - 0.9, min(unit.y for unit in units) - 0.9, last.x + last.width + 0.9,
              ceiling + 0.5)
     ring, t = well_ring(canvas, kit, *inner, well)
@@ -567,42 +575,56 @@ def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=No
 
 
 def draw_bank(canvas, kit, name, x, y, resistors, facing="up", dummy=True):
-    """Vertical rppd stripes, each resistor a serpentine of an even count.
+    """Vertical rppd stripes, each resistor one stripe or a serpentine.
 
     resistors is a list of (name, nets, w, l, count). Both ends of every
-    resistor come out at its facing end, where its pins are. Dummy stripes
-    at each end have their ends tied together.
+    resistor come out at its facing end: a serpentine of an even count
+    does so by itself, and a single stripe brings its far end back on a
+    Metal2 line beside it. Dummy stripes at each end are shorted.
     """
     block = Block(name)
     stripes = []
-    for resistor in ([("dummy", None, resistors[0][2], resistors[0][3], 1)] if dummy else []) \
-            + list(resistors) + ([("dummy", None, resistors[-1][2], resistors[-1][3], 1)] if dummy else []):
+    first, last = resistors[0], resistors[-1]
+    ends = [("dummy", None, first[2], first[3] / first[4], 1)] if dummy else []
+    tail = [("dummy", None, last[2], last[3] / last[4], 1)] if dummy else []
+    for resistor in ends + list(resistors) + tail:
         label, nets, w, l, count = resistor
-        if label != "dummy" and count % 2:
-            raise ValueError("%s: %s needs an even stripe count" % (name, label))
+        if label != "dummy" and count % 2 and count != 1:
+            raise ValueError("%s: %s needs one stripe or an even count" % (name, label))
         piece = snap(l / count)
         key = rppd_key(w, piece)
         kit.keys.setdefault(key, ("rppd", {"w": param(w), "l": param(piece), "b": 0}))
         group = []
         for _ in range(count):
             canvas.place(kit.cell(key), x + 0.2, y)
-            stripe = {"x": snap(x + 0.2 + w / 2), "low": y - 0.28, "high": y + piece + 0.28, "w": w}
-            group.append(stripe)
+            group.append({"x": snap(x + 0.2 + w / 2), "low": y - 0.28, "high": y + piece + 0.28, "w": w})
             x += w + 0.4 + RES_GAP
+        if count == 1 and label != "dummy":
+            x += 0.8
         stripes.append((label, nets, group))
-        block.grow(x - w - 0.4 - RES_GAP - 0.2, y - 0.8, x - RES_GAP + 0.2, y + piece + 0.8)
+        block.grow(group[0]["x"] - w / 2 - 0.4, y - 0.8, x - RES_GAP, y + piece + 0.8)
     near = "high" if facing == "up" else "low"
     far = "low" if facing == "up" else "high"
+    sign = 1 if facing == "up" else -1
     for label, nets, group in stripes:
         if label == "dummy":
-            stripe = group[0]
-            canvas.vwire(1, stripe["x"], stripe["low"], stripe["high"], 0.3)
+            canvas.vwire(1, group[0]["x"], group[0]["low"], group[0]["high"], 0.3)
             continue
         for index in range(1, len(group)):
             end = far if index % 2 == 1 else near
             canvas.hwire(1, group[index - 1]["x"] - 0.15, group[index]["x"] + 0.15, group[index][end], 0.3)
         block.pins.append((nets[0], group[0]["x"], group[0][near], 1))
-        block.pins.append((nets[1], group[-1]["x"], group[-1][near], 1))
+        last = group[-1]
+        if len(group) > 1:
+            block.pins.append((nets[1], last["x"], last[near], 1))
+            continue
+        side = snap(last["x"] + last["w"] / 2 + 0.45)
+        canvas.stack(last["x"], last[far], 1, 2)
+        canvas.hwire(2, last["x"], side + 0.15, last[far], 0.3)
+        tip = last[near] + sign * 1.2
+        canvas.vwire(2, side, min(last[far], tip) - 0.15, max(last[far], tip) + 0.15, 0.3)
+        block.pins.append((nets[1], side, tip, 2))
+        block.grow(side, min(tip, y), side + 0.5, max(tip, y))
     block.stripes = stripes
     return block
 
@@ -633,31 +655,39 @@ def draw_mim(canvas, kit, name, key, side, x, y, nets, facing="down", offset=Non
 
 
 class Channel:
-    """Horizontal Metal4 tracks, one a net, with Metal3 drops to every pin."""
+    """Horizontal Metal4 tracks with Metal3 drops to every pin.
 
-    def __init__(self, y0, order, widths=None):
+    Pins below the channel reach tracks in its lower half and pins above it
+    tracks in its upper half, so drops from the two sides never meet. A net
+    with pins on both sides has a track in each half, joined by a bridge
+    left of the blocks.
+    """
+
+    def __init__(self, y0, lower, upper, widths=None):
         self.y0 = y0
-        self.order = list(order)
         self.widths = widths or {}
         self.track = {}
         y = y0
-        for net in self.order:
-            half = self.widths.get(net, 0.4) / 2
-            y += half
-            self.track[net] = snap(y + 0.5)
-            y += half + TRACK_PITCH - 0.4
+        for side, order in (("lower", lower), ("upper", upper)):
+            for net in order:
+                half = self.widths.get(net, 0.4) / 2
+                y += half
+                self.track[(net, side)] = snap(y + 0.5)
+                y += half + TRACK_PITCH - 0.4
+            y += 0.6
         self.y1 = y + 1.0
 
-    def route(self, canvas, pins, pairs=(), stubs=None):
-        by_net = {}
+    def route(self, canvas, pins, pairs=(), stubs=None, bridge_x=-2.0):
+        by_track = {}
         for net, x, y, level in pins:
-            if net not in self.track:
-                raise ValueError("no track for net %s" % net)
-            by_net.setdefault(net, []).append((x, y, level))
+            side = "lower" if y < self.y0 else "upper"
+            if (net, side) not in self.track:
+                raise ValueError("no %s track for net %s" % (side, net))
+            by_track.setdefault((net, side), []).append((x, y, level))
         drops = []
-        for net, points in by_net.items():
-            ty = self.track[net]
-            width = 0.3 if net not in self.widths else min(1.0, self.widths[net])
+        for (net, side), points in by_track.items():
+            ty = self.track[(net, side)]
+            width = min(0.6, self.widths.get(net, 0.3))
             for x, y, level in points:
                 if level < 3:
                     canvas.stack(x, y, level, 3)
@@ -666,22 +696,45 @@ class Channel:
                 canvas.vwire(3, x, min(y, ty) - 0.2, max(y, ty) + 0.2, width)
                 canvas.stack(x, ty, 3, 4)
                 drops.append((net, x, min(y, ty), max(y, ty), width))
+
+        # bridges
+        spans = {key: [min(p[0] for p in points), max(p[0] for p in points)]
+                 for key, points in by_track.items()}
+        shared = sorted({net for net, side in by_track if (net, "lower") in by_track
+                         and (net, "upper") in by_track}, key=lambda net: self.track[(net, "lower")])
+        self.bridges = {}
+        for k, net in enumerate(shared):
+            x = snap(bridge_x - 1.2 * k)
+            low, high = self.track[(net, "lower")], self.track[(net, "upper")]
+            width = min(0.6, self.widths.get(net, 0.3))
+            canvas.vwire(3, x, low - 0.2, high + 0.2, width)
+            canvas.stack(x, low, 3, 4)
+            canvas.stack(x, high, 3, 4)
+            drops.append((net, x, low, high, width))
+            for side in ("lower", "upper"):
+                spans[(net, side)][0] = min(spans[(net, side)][0], x)
+            self.bridges[net] = x
         for index, (net, x, y0, y1, width) in enumerate(drops):
             for other, ox, oy0, oy1, owidth in drops[index + 1:]:
-                if other != net and abs(ox - x) < (width + owidth) / 2 + 0.45 and oy0 < y1 + 0.5 and y0 < oy1 + 0.5:
+                if other != net and abs(ox - x) < (width + owidth) / 2 + 0.45 \
+                        and oy0 < y1 + 0.5 and y0 < oy1 + 0.5:
                     raise ValueError("drops of %s and %s collide at x %.2f" % (net, other, x))
-        spans = {net: [min(p[0] for p in points), max(p[0] for p in points)]
-                 for net, points in by_net.items()}
+
         for net, extra in (stubs or {}).items():
-            spans[net] = [min(spans[net][0], extra[0]), max(spans[net][1], extra[1])]
+            for side in ("lower", "upper"):
+                if (net, side) in spans:
+                    span = spans[(net, side)]
+                    span[0], span[1] = min(span[0], extra[0]), max(span[1], extra[1])
+                    break
         for first, second in pairs:
-            a, b = spans[first], spans[second]
-            length = max(a[1] - a[0], b[1] - b[0])
-            for span in (a, b):
-                span[1] = span[0] + length
-        for net, (a, b) in spans.items():
-            width = self.widths.get(net, 0.4)
-            canvas.hwire(4, a - 0.4, b + 0.4, self.track[net], width)
+            for side in ("lower", "upper"):
+                if (first, side) in spans and (second, side) in spans:
+                    a, b = spans[(first, side)], spans[(second, side)]
+                    length = max(a[1] - a[0], b[1] - b[0])
+                    for span in (a, b):
+                        span[1] = span[0] + length
+        for (net, side), (a, b) in spans.items():
+            canvas.hwire(4, a - 0.4, b + 0.4, self.track[(net, side)], self.widths.get(net, 0.4))
         self.spans = spans
         return spans
 

@@ -1,0 +1,222 @@
+# =============================================================================
+# rssi.py  layout of the RSSI: followers, low-pass, rectifiers, threshold
+# =============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from layout.draw import (  # noqa: E402
+    Canvas, Channel, Kit, MIM_MAX_AREA, Transistor, cmim_key, draw_bank, draw_mim, draw_row,
+    generate, NO_FILL_ACTIV, NO_FILL_POLY, no_fill, param, port, read_devices, snap, um, wire_balance)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "circuits", "rssi.spice")
+OUT_DIR = os.path.join(ROOT, "build", "layout")
+OUT_GDS = os.path.join(OUT_DIR, "rssi.gds")
+PCELL_SPEC = os.path.join(OUT_DIR, "rssi_pcells.json")
+PCELL_GDS = os.path.join(OUT_DIR, "rssi_pcells.gds")
+
+PAIRS = [("INP", "INN"), ("folp", "foln"), ("bufp", "bufn"), ("lpfap", "lpfan"), ("lpfp", "lpfn")]
+
+# Bottom to top, the tracks of the lower blocks and then those of the upper.
+LOWER = ["VDD", "IB", "nbias", "top", "bot", "mid", "ENV", "ENVREF", "lpfp", "lpfn", "bufp", "bufn",
+         "folp", "foln", "VSS"]
+UPPER = ["VSS", "folp", "foln", "bufp", "bufn", "lpfp", "lpfn", "ENV", "ENVREF", "mid", "lpfap",
+         "lpfan", "INP", "INN"]
+WIDE = {"VDD": 2.0, "VSS": 2.0}
+GAP = 3.0
+
+
+# =============================================================================
+# blocks
+# =============================================================================
+
+def mos(devices, name, unit_fingers=None):
+    return Transistor(name, devices[name], unit_fingers)
+
+
+def resistor(devices, name, count):
+    device = devices[name]
+    return (name, device["nets"][:2], um(device["params"]["w"]), um(device["params"]["l"]), count)
+
+
+def mim(devices, name):
+    device = devices[name]
+    w, l = um(device["params"]["w"]), um(device["params"]["l"])
+    if w * l > MIM_MAX_AREA or w != l:
+        raise ValueError("%s: %g by %g um is not one square MIM" % (name, w, l))
+    return cmim_key(w, l), w, device["nets"][:2]
+
+
+def dummy(transistor):
+    return ("dummy", transistor.key)
+
+
+def rectifier_slots(devices):
+    """Signal pair, replica copies and threshold diode in one interleaved row."""
+    signal_p, signal_n = mos(devices, "XMsp"), mos(devices, "XMsn")
+    replica_p = [mos(devices, "XMrp%d" % k) for k in range(1, 5)]
+    replica_n = [mos(devices, "XMrn%d" % k) for k in range(1, 5)]
+    diode = mos(devices, "XMcd")
+    for device in [signal_n, diode] + replica_p + replica_n:
+        if device.key != signal_p.key:
+            raise ValueError("%s is not drawn from the rectifier unit" % device.name)
+    pool = {"sp": [signal_p] * signal_p.units, "sn": [signal_n] * signal_n.units,
+            "rp": [d for d in replica_p for _ in range(d.units)],
+            "rn": [d for d in replica_n for _ in range(d.units)], "cd": [diode] * diode.units}
+    half = ["cd", "rp", "rn", "cd", "rp", "rn", "cd", "rp", "rn", "cd", "rp", "rn", "cd", "sp", "sn"]
+    order = half + half[::-1]
+    slots = [pool[tag].pop() for tag in order]
+    if any(pool.values()):
+        raise ValueError("rectifier units left over: %s" % {k: len(v) for k, v in pool.items() if v})
+    return [dummy(signal_p)] + slots + [dummy(signal_p)]
+
+
+def bias_slots(devices):
+    """Follower sources about the IB diode, which sits among its outputs."""
+    diode, copy = mos(devices, "XMib"), mos(devices, "XMnf")
+    source_p, source_n = mos(devices, "XMfsp", 3), mos(devices, "XMfsn", 3)
+    pattern = [source_p, source_n, source_p, source_n, source_p, copy, diode,
+               source_n, source_p, source_n, source_p, source_n]
+    return [dummy(source_p)] + pattern + [dummy(source_p)]
+
+
+def place(canvas, block, sub, dx, dy):
+    canvas.place(sub.cell, dx, dy)
+    pins = [(net, snap(x + dx), snap(y + dy), level) for net, x, y, level in block.pins]
+    box = [block.box[0] + dx, block.box[1] + dy, block.box[2] + dx, block.box[3] + dy]
+    return pins, box
+
+
+def draw(gdstk, kit, devices):
+    canvas = Canvas(gdstk, "rssi")
+    blocks = {}
+
+    def build(name, function, *args, **kwargs):
+        sub = Canvas(gdstk, "rssi_" + name)
+        blocks[name] = (function(sub, kit, name, *args, **kwargs), sub)
+        return blocks[name][0]
+
+    # lower tier, pins up
+    follower_p, follower_n = mos(devices, "XMfp"), mos(devices, "XMfn")
+    build("follower_p", draw_row, 0, 0, [dummy(follower_p)] + [follower_p] * follower_p.units
+          + [dummy(follower_p)], "n")
+    build("follower_n", draw_row, 0, 0, [dummy(follower_n)] + [follower_n] * follower_n.units
+          + [dummy(follower_n)], "n")
+    build("sources", draw_row, 0, 0, bias_slots(devices), "n", drain_order=["bufp", "bufn", "nbias", "IB"])
+    sink, copy = mos(devices, "XMnd", 1), mos(devices, "XMth", 1)
+    build("sinks", draw_row, 0, 0, [dummy(sink), sink, copy, sink, dummy(sink)], "p")
+    build("threshold", draw_bank, 0, 0, [resistor(devices, "XRthp", 1), resistor(devices, "XRthn", 1)])
+    build("rectifiers", draw_row, 0, 0, rectifier_slots(devices), "n",
+          gate_order=["lpfp", "lpfn", "top", "bot"], drain_order=["ENV", "ENVREF", "top"])
+    for name in ("XCls", "XClr"):
+        key, side, nets = mim(devices, name)
+        build(name, draw_mim, key, side, 0, 0, nets, "up")
+
+    # upper tier, pins down
+    for name in ("XCcp", "XCcn"):
+        key, side, nets = mim(devices, name)
+        build(name, draw_mim, key, side, 0, 0, nets, "down")
+    build("bias_resistors", draw_bank, 0, 0,
+          [resistor(devices, "XRgp", 10), resistor(devices, "XRgn", 10)], "down")
+    for name in ("XCbp", "XCbn"):
+        key, side, nets = mim(devices, name)
+        build(name, draw_mim, key, side, 0, 0, nets, "down")
+    build("lowpass", draw_bank, 0, 0,
+          [resistor(devices, "XR2p", 1), resistor(devices, "XR2n", 1)], "down")
+    build("return", draw_bank, 0, 0,
+          [resistor(devices, "XRbp", 6), resistor(devices, "XRbn", 6)], "down")
+    loads = [resistor(devices, name, 10) for name in ("XRlr1", "XRlr2", "XRls", "XRlr3", "XRlr4")]
+    build("loads", draw_bank, 0, 0, loads, "down")
+
+    lower = ["follower_p", "follower_n", "sources", "sinks", "threshold", "rectifiers", "XCls", "XClr"]
+    upper = ["XCcp", "XCcn", "bias_resistors", "XCbp", "XCbn", "lowpass", "return", "loads"]
+    channel = Channel(0.0, LOWER, UPPER, WIDE)
+
+    pins = []
+    boxes = []
+    x = 0.0
+    for name in lower:
+        block, sub = blocks[name]
+        dx = snap(x - block.box[0])
+        dy = snap(-1.0 - block.box[3])
+        placed, box = place(canvas, block, sub, dx, dy)
+        pins += placed
+        boxes.append((name, box))
+        x = box[2] + GAP
+    lower_right = x
+    x = 0.0
+    for name in upper:
+        block, sub = blocks[name]
+        dx = snap(x - block.box[0])
+        dy = snap(channel.y1 + 1.0 - block.box[1])
+        placed, box = place(canvas, block, sub, dx, dy)
+        pins += placed
+        boxes.append((name, box))
+        x = box[2] + GAP
+    right = max(lower_right, x)
+
+    # channel
+    spans = channel.route(canvas, pins, PAIRS, stubs={"VDD": (0, right), "VSS": (0, right),
+                                                      "INP": (-2.0, 0), "INN": (-2.0, 0),
+                                                      "ENV": (0, right), "ENVREF": (0, right),
+                                                      "IB": (0, right)})
+    for net in ("INP", "INN"):
+        port(canvas, net, 4, spans[(net, "upper")][0], channel.track[(net, "upper")])
+    for net in ("ENV", "ENVREF", "IB", "VDD", "VSS"):
+        port(canvas, net, 4, spans[(net, "lower")][1], channel.track[(net, "lower")])
+
+    # No-fill over every block, and over the channel on the metals. Magic
+    # reads Activ:nofill over a transistor or an rppd as an obstruction that
+    # removes the device, so that layer covers only the capacitors.
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    no_fill(canvas, x0, y0, x1, y1)
+    for name, box in boxes:
+        layers = [NO_FILL_POLY] + ([NO_FILL_ACTIV] if name.startswith("XC") else [])
+        no_fill(canvas, *box, layers=layers)
+    return canvas
+
+
+def collect_keys(devices):
+    keys = {}
+    for name, device in devices.items():
+        if device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            for fingers in (1, 2, 3):
+                try:
+                    transistor = Transistor(name, device, fingers)
+                except ValueError:
+                    continue
+                keys[transistor.key] = transistor.pcell()
+        elif device["model"] == "cap_cmim":
+            key, side, nets = mim(devices, name)
+            keys[key] = ("cmim", {"w": param(side), "l": param(side)})
+    return keys
+
+
+def main():
+    import gdstk
+
+    devices = read_devices(SCHEMATIC)
+    keys = collect_keys(devices)
+    for _ in range(3):
+        generate(keys, PCELL_SPEC, PCELL_GDS)
+        kit = Kit(gdstk, PCELL_GDS, keys)
+        canvas = draw(gdstk, kit, devices)
+        if not kit.missing:
+            break
+    else:
+        raise RuntimeError("PCells still missing: %s" % sorted(kit.missing))
+    library = gdstk.Library("rssi", unit=1e-6, precision=1e-9)
+    library.add(canvas.cell, *canvas.cell.dependencies(True))
+    library.write_gds(OUT_GDS)
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    print("wrote %s, %.2f by %.2f um" % (OUT_GDS, x1 - x0, y1 - y0))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "--balance":
+        wire_balance(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"], PAIRS)
+    else:
+        main()
