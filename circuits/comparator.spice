@@ -6,7 +6,7 @@
 
 * ----------------------------------------------------------------- bias
 XMib   IB     IB     VDD  VDD  sg13_lv_pmos w=4u   l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; 10 uA diode
-XMtail tail   IB     VDD  VDD  sg13_lv_pmos w=32u  l=2u    ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u ; 80 uA tail
+XMtail tail   IB     VDD  VDD  sg13_lv_pmos w=32u  l=2u    ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 80 uA tail, eight fingers of the diode's
 
 * ----------------------------------------------------------------- input pair
 * Bodies sit on the tail for headroom at the 0.3 V input common mode.
@@ -35,11 +35,5 @@ XMps   stage2 mirror VDD  VDD  sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51
 * ----------------------------------------------------------------- output inverter
 XMon   OUT    stage2 VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XMop   OUT    stage2 VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-
-* ----------------------------------------------------------------- wire loads
-XCw1   left   VSS    cparasitic c=3f
-XCw2   right  VSS    cparasitic c=3f
-XCw3   stage2 VSS    cparasitic c=3f
-XCw4   OUT    VSS    cparasitic c=5f
 
 .ends comparator

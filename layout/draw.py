@@ -512,18 +512,17 @@ def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=No
     for unit in units:
         middle = unit.y + unit.height / 2
         middles.append(middle)
+        # A single narrow finger gets a gate bar wide enough for its contact.
+        centre = sum(unit.fingers[0]) / 2
+        canvas.rect(POLY, centre - 0.3, unit.top + 0.18, centre + 0.3, unit.top + 0.55)
+        canvas.metal(1, centre - 0.3, unit.top + 0.27, centre + 0.3, unit.top + 0.53)
         if unit.device is None:
             draw_unit(canvas, kit, unit, dummy=True)
             canvas.stack(unit.strips[0], middle, 1, 4)
             continue
         device = unit.device
         draw_unit(canvas, kit, unit, drain_to=drain_y[device.drain], source_mode="m4")
-        centre = sum(unit.fingers[0]) / 2
-        # A single narrow finger gets a gate bar wide enough for its contact.
-        for layer in (POLY,):
-            canvas.rect(layer, centre - 0.27, unit.top + 0.18, centre + 0.27, unit.top + 0.55)
-        canvas.metal(1, centre - 0.27, unit.top + 0.27, centre + 0.27, unit.top + 0.53)
-        canvas.metal(2, centre - 0.27, unit.top + 0.27, centre + 0.27, unit.top + 0.53)
+        canvas.metal(2, centre - 0.3, unit.top + 0.27, centre + 0.3, unit.top + 0.53)
         canvas.vwire(1, centre, unit.top + 0.3, gate_y[device.gate], 0.2)
         canvas.stack(centre, gate_y[device.gate], 1, 2)
         spans.setdefault(("gate", device.gate), []).append(centre)
@@ -652,6 +651,14 @@ def draw_mim(canvas, kit, name, key, side, x, y, nets, facing="down", offset=Non
     block.pins.append((nets[1], bottom_x, land, 5))
     block.grow(x - 0.6, min(y, land) - 0.9, x + side + 0.6, max(y + side, land) + 0.9)
     return block
+
+
+def place_block(canvas, block, sub, dx, dy):
+    """Place a block drawn in its own cell; returns its pins and box moved."""
+    canvas.place(sub.cell, dx, dy)
+    pins = [(net, snap(x + dx), snap(y + dy), level) for net, x, y, level in block.pins]
+    box = [block.box[0] + dx, block.box[1] + dy, block.box[2] + dx, block.box[3] + dy]
+    return pins, box
 
 
 class Channel:

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
     Canvas, Channel, Kit, MIM_MAX_AREA, Transistor, cmim_key, draw_bank, draw_mim, draw_row,
-    generate, NO_FILL_ACTIV, NO_FILL_POLY, no_fill, param, port, read_devices, snap, um, wire_balance)
+    generate, NO_FILL_ACTIV, NO_FILL_POLY, no_fill, param, place_block, port, read_devices, snap, um,
+    wire_balance)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "rssi.spice")
@@ -83,13 +84,6 @@ def bias_slots(devices):
     return [dummy(source_p)] + pattern + [dummy(source_p)]
 
 
-def place(canvas, block, sub, dx, dy):
-    canvas.place(sub.cell, dx, dy)
-    pins = [(net, snap(x + dx), snap(y + dy), level) for net, x, y, level in block.pins]
-    box = [block.box[0] + dx, block.box[1] + dy, block.box[2] + dx, block.box[3] + dy]
-    return pins, box
-
-
 def draw(gdstk, kit, devices):
     canvas = Canvas(gdstk, "rssi")
     blocks = {}
@@ -142,7 +136,7 @@ def draw(gdstk, kit, devices):
         block, sub = blocks[name]
         dx = snap(x - block.box[0])
         dy = snap(-1.0 - block.box[3])
-        placed, box = place(canvas, block, sub, dx, dy)
+        placed, box = place_block(canvas, block, sub, dx, dy)
         pins += placed
         boxes.append((name, box))
         x = box[2] + GAP
@@ -152,7 +146,7 @@ def draw(gdstk, kit, devices):
         block, sub = blocks[name]
         dx = snap(x - block.box[0])
         dy = snap(channel.y1 + 1.0 - block.box[1])
-        placed, box = place(canvas, block, sub, dx, dy)
+        placed, box = place_block(canvas, block, sub, dx, dy)
         pins += placed
         boxes.append((name, box))
         x = box[2] + GAP
