@@ -59,7 +59,7 @@ sizing:
 # ---------------------------------------------------------------- layout
 # Every drawn cell has its script layout/CELL.py and its configuration
 # signoff/CELL.toml. Benches simulate Magic's netlist with identical units merged.
-DRAWN    := postamp
+DRAWN    := postamp rssi comparator
 GDS      := $(DRAWN:%=build/layout/%.gds)
 REDUCED  := $(DRAWN:%=build/layout/%_reduced.spice)
 
