@@ -573,13 +573,15 @@ def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=No
     return block
 
 
-def draw_bank(canvas, kit, name, x, y, resistors, facing="up", dummy=True):
+def draw_bank(canvas, kit, name, x, y, resistors, facing="up", dummy=True, dummy_net="VSS"):
     """Vertical rppd stripes, each resistor one stripe or a serpentine.
 
     resistors is a list of (name, nets, w, l, count). Both ends of every
     resistor come out at its facing end: a serpentine of an even count
     does so by itself, and a single stripe brings its far end back on a
-    Metal2 line beside it. Dummy stripes at each end are shorted.
+    Metal2 line beside it. Dummy stripes at each end are shorted and tied to
+    dummy_net, as a floating dummy stops the operating point of Magic's RC
+    netlist.
     """
     block = Block(name)
     stripes = []
@@ -608,6 +610,7 @@ def draw_bank(canvas, kit, name, x, y, resistors, facing="up", dummy=True):
     for label, nets, group in stripes:
         if label == "dummy":
             canvas.vwire(1, group[0]["x"], group[0]["low"], group[0]["high"], 0.3)
+            block.pins.append((dummy_net, group[0]["x"], group[0][near], 1))
             continue
         for index in range(1, len(group)):
             end = far if index % 2 == 1 else near
