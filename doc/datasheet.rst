@@ -24,7 +24,7 @@ high sample, code 0 is held and MISS is asserted.
 
 The technique is the RSSI-assisted sweep of W.-Z. Chen et al., "A 160-GHz
 Frequency-Translation Phase-Locked Loop With RSSI Assisted Frequency
-Acquisition", Section II. Section 11 lists what changed from that design.
+Acquisition", Section II. Section 12 lists what changed from that design.
 
 2. Block Diagram
 ================
@@ -723,7 +723,64 @@ merged netlist gave the same gain and bandwidth as Magic's full netlist at
 tt and ss_cold (design note 5.9). That comparison was not repeated on the
 present layout.
 
-10. Sweep Logic
+10. Layout of the RSSI and Comparator
+=====================================
+
+The RSSI and the comparator are two cells, drawn by ``layout/rssi.py`` and
+``layout/comparator.py`` from the kit's PCells with every size read from the
+schematics, and placed side by side at the post-amplifier's output with the
+comparator at the RSSI's right edge. Each cell is a row of device blocks
+below one horizontal routing channel, and the RSSI has a second row of
+capacitors and resistors above it. Every net runs in the channel on a
+Metal4 track of its own, with Metal3 drops to the blocks, so the P and N
+tracks of each differential node are drawn to the same length.
+
+In the RSSI the input coupling capacitors and the input bias resistors lie
+at the left end, above the two followers, and the envelope filter
+capacitors at the right end, beside the comparator. The signal rectifiers,
+the four replica copies and the threshold diode are one row of 30 units
+between dummies, mirrored about its middle, so that the replica and the
+diode track the signal pair. The load resistors of the signal and replica
+rectifiers are one bank of 50 stripes, the signal load in the middle. The
+I_TH sinks lie in one row with the diode's two units about the output unit,
+and the two R_TH halves lie side by side between dummies. The comparator's
+input pair is a common-centroid row of eight units in its own n-well on
+the tail, and the tail mirror has its diode in the middle of the tail
+units. Every transistor row sits in its own substrate-tap or n-well ring,
+tied to the row's source bar.
+
+.. figure:: plots/rssi_layout.png
+
+   Layout of the RSSI, 439.96 by 112.37 um.
+
+.. figure:: plots/comparator_layout.png
+
+   Layout of the comparator, 163.79 by 29.11 um.
+
+``signoff/rssi.toml`` and ``signoff/comparator.toml`` hold the two cells:
+DRC, LVS, Magic's extraction and the largest P-N difference of extracted
+capacitance. The table below gives that difference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Cell
+     - P-N pairs
+     - Largest difference
+   * - rssi
+     - INP/INN, folp/foln, bufp/bufn, lpfap/lpfan, lpfp/lpfn
+     - 0.036 fF
+   * - comparator
+     - INP/INN, left/right
+     - 0.013 fF
+
+The metal and GatPoly no-fill shapes cover both cells and the Activ no-fill
+shape covers the MIM capacitors only, because Magic's extraction drops the
+transistors and resistors under it. Chip-level fill must keep Activ fill
+off the transistors and resistors of these cells by its own rules.
+
+11. Sweep Logic
 ===============
 
 The sweep logic (``rtl/sweep_logic.sv``) holds a two-stage reset
@@ -776,7 +833,7 @@ The flow synthesises its own netlist from the RTL (34 cells), which is not
 the one of ``flow/synth.ys`` that the whole-circuit benches and the reset
 test take. The flow repairs hold to a margin of 0.1 ns.
 
-11. Changes From the Published Design
+12. Changes From the Published Design
 =====================================
 
 The published PLL was built in 65 nm CMOS at 1.2 V. The table below lists
@@ -824,7 +881,7 @@ each change made here and its reason.
      - the ladder's resistance would settle into 10 pF too slowly, and the
        span keeps the buffer's PMOS input in range at ss and -40 C
 
-12. Open Items
+13. Open Items
 ==============
 
 The items below are not met and stay in ``signoff/pending``, each with the

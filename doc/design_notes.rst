@@ -251,6 +251,15 @@ README, from its CI run.
    6.4, 4.7 and 4.9 mVpp at tt, ss_hot, ss_cold and ff_cold (``trip``, ten
    samples).
 
+2.12 Finger widths for drawing
+   A mirror drawn from units needs one finger width for its diode and its
+   outputs, and the follower sources (12 fingers of 10 um) and the
+   comparator tail (4 fingers of 8 um) did not share the finger of their
+   diodes. They are now 15 fingers of 8 um and 8 fingers of 4 um, the same
+   width and length as before. With that change and its wire loads dropped,
+   the schematic gave 176.79 to 193.33 mVpp at tt (sigma 5.01 mVpp) and
+   226.5 to 248.3 mVpp at 600 MHz (``trip``, ten samples).
+
 3. Ladder and Buffer
 ====================
 
@@ -580,3 +589,95 @@ unless the note names another corner. Those run folders were not kept.
    Verilog deleted, ``make logic`` would find nothing to do, and the reset
    test would fail on a missing file. This was found by reading the rule,
    not in a run. Both netlists are now targets of the one rule.
+
+7. Layout of the RSSI and Comparator
+====================================
+
+Figures in this section come from ``signoff run signoff/rssi.toml`` and
+``signoff run signoff/comparator.toml`` (DRC, LVS, extraction and the wiring
+balance), from the kit's own DRC and LVS decks, and from ``signoff sim``
+runs of the benches named in each note on the merged extracted netlists of
+both cells, run while drawing. Those run folders were not kept.
+
+7.1 No-fill shapes and Magic's extraction
+   With the kit's no-fill shapes of every layer over the whole RSSI, Magic
+   and netgen found no rppd against 10 in the schematic, 118 PMOS against
+   11 and 139 nets against 19. Magic reads Activ:nofill (1/23) as an
+   obstruction that takes the place of the diffusion and the poly resistor
+   body under it, so those devices vanish from its netlist. With the metal
+   and GatPoly no-fill shapes alone, LVS matched. Activ:nofill now covers
+   the MIM capacitors only, and the datasheet tells the integrator. One
+   GatPoly:nofill shape over the whole 440 um cell broke GFil.i, which
+   allows no merged no-fill shape wider than 400 um, so that layer is drawn
+   block by block.
+
+7.2 pSD space between PMOS units
+   PMOS units 0.6 um apart leave 0.24 um between their pSD, and DRC found 50
+   pSD.b violations (0.31 um). Each PMOS row now has one pSD shape over all
+   its units.
+
+7.3 Corners of the n-well rings
+   The first n-well rings put the contacts of the side pieces 0.155 um from
+   those of the top and bottom pieces (Cnt.b, 0.18 um), and the ring's own
+   Metal1 stopped 0.02 um inside the Metal1 of the kit's ntap1, which left
+   notches (M1.b). The side pieces now stop 0.3 um short of the corners, and
+   the ring's Metal1 covers the PCell's.
+
+7.4 Gate bars of single narrow fingers
+   The gate bar of a single-finger unit is as wide as its finger, so the
+   0.25 um dummies of the comparator's second stage put their gate contact
+   0.045 um inside the poly (Cnt.d, 0.07 um) and the 0.13 and 0.25 um units
+   had Metal2 bars of 0.14 um2 (M2.d, 0.144 um2). Every unit, dummies
+   included, now has a gate bar at least 0.6 um wide.
+
+7.5 Mismatch of the merged netlist
+   ``layout/reduce.py`` writes each group of identical extracted units once
+   with m, and ngspice gives the copies of an m line one mismatch draw.
+   The kit's model divides the spread of that draw (threshold and mobility)
+   by the square root of m times w times l, so one draw for a group of m
+   units has the spread of their sum. In the RSSI the four replica copies
+   become two lines of m=8 (one for each orientation of the fingers) where
+   the schematic has four devices, which draw the same threshold spread.
+   Only the kit's offsets of width and length (4 and 2 nm) are drawn once
+   a line and not scaled. At L 1.05 um the length offset moves a rectifier
+   by under 0.1 mV. Over ten samples at tt (``trip``) the schematic gave
+   176.79 to 193.33 mVpp (sigma 5.01 mVpp) and the extracted cells 178.34
+   to 195.63 mVpp (sigma 4.78 mVpp), and at 600 MHz 226.5 to 248.3 mVpp
+   (sigma 6.65) against 227.06 to 249.22 mVpp (sigma 6.25). The merged
+   netlist keeps the matched devices' mismatch, and the merge was left as
+   it was.
+
+7.6 Kit DRC with density and antenna rules
+   ``run_drc.py --path=build/layout/CELL.gds --topcell=CELL --mp=1
+   --density_thr=1 --antenna --run_dir=build/kitdrc/CELL`` found no
+   antenna violation and no main or maximal rule violation on either cell.
+   Both fail the nine global minimum-density rules of a chip (AFil.g,
+   GFil.g, M1.j to M5.j, TM1.c and TM2.c), because a cell alone carries no
+   fill. On the RSSI, Activ covers 6.1% against 35%, GatPoly 3.9% against
+   15%, Metal1 to Metal5 0.5 to 14.0% against 35%, TopMetal1 13.1% and
+   TopMetal2 none against 25%. These are not mended in the cells, since
+   their no-fill shapes keep fill out on purpose, and they stay in
+   ``signoff/pending`` for the chip level.
+
+7.7 Kit LVS
+   ``run_lvs.py --layout=build/layout/CELL.gds --netlist=CELL.cdl
+   --topcell=CELL --run_dir=build/kitlvs/CELL``, with the CDL written from
+   the schematic by ``layout/cdl.py``, reports that the netlists do not
+   match on either cell. In its extraction the bulk of every transistor and
+   rppd lies on a net of its own, apart from the supply and tail nets that
+   the tap rings are wired to, and the shorted dummies stay as devices,
+   which the schematic lacks. Port names are read from the labels on
+   datatype 25. The cause of the open bulk nets was not found in the time
+   given, and the finding stays in ``signoff/pending``. Magic and netgen in
+   ``signoff/rssi.toml`` and ``signoff/comparator.toml`` match both cells.
+
+7.8 Wiring of the drawn cells
+   Every net runs in one channel, so the rectifier gates and the follower
+   outputs carry their own track. The extracted wiring is 8.6 fF on each
+   rectifier gate (lpfp, lpfn) against the 5 fF estimate, 3.9 fF on each
+   follower output, 6.1 fF on each follower gate and 22.2 fF on each
+   low-pass input (lpfap, lpfan), mostly the bottom plate of the 4 pF
+   coupling capacitor. The largest P-N difference is 0.036 fF in the RSSI
+   and 0.013 fF in the comparator, whose first-stage nodes carry 5.4 fF
+   each against the 3 fF estimate. At tt the trip moved by 1 to 2 mVpp
+   (note 7.5).

@@ -172,10 +172,10 @@ as kit cells, and prints the held code and the stop time:
 
     make sweep
 
-The post-amplifier is drawn by a script from the kit's PCells. `make layout`
-writes `build/layout/postamp.gds`, and `make extracted` extracts it with
-Magic and merges its identical unit transistors into
-`build/layout/postamp_reduced.spice`, which every bench of
+The post-amplifier, the RSSI and the comparator are drawn by scripts from
+the kit's PCells. `make layout` writes `build/layout/CELL.gds` for each, and
+`make extracted` extracts each with Magic and merges its identical unit
+transistors into `build/layout/CELL_reduced.spice`, which every bench of
 `signoff/acquisition.toml` simulates in place of the schematic.
 
     make extracted
@@ -236,8 +236,8 @@ The folders are laid out as below.
 | `benches/` | ngspice decks, one a bench, and the bench models in `fixture.inc` |
 | `measure/` | measurements of the benches, with tests in `tests/`, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `sizing/` | gm/ID and delay tables built in ngspice (`make sizing`) |
-| `layout/` | layout script of the post-amplifier and the unit merge of its extraction |
-| `signoff/` | locked limits, configurations (`acquisition`, `postamp`, `crossed`), shared bench list, pending list, and the crossed-corner configuration with its record in `crossings/` |
+| `layout/` | layout scripts of the post-amplifier, RSSI and comparator, their shared drawing module, the unit merge of their extractions and the CDL writer for the kit's LVS |
+| `signoff/` | locked limits, configurations (`acquisition`, `postamp`, `rssi`, `comparator`, `crossed`), shared bench list, pending list, and the crossed-corner configuration with its record in `crossings/` |
 | `doc/` | datasheet, design review, design notes, the results table writer and the plots with their scripts |
 
 The mapped sweep logic is not committed. `make logic` synthesises
