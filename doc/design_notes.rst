@@ -673,11 +673,60 @@ both cells, run while drawing. Those run folders were not kept.
 
 7.8 Wiring of the drawn cells
    Every net runs in one channel, so the rectifier gates and the follower
-   outputs carry their own track. The extracted wiring is 8.6 fF on each
+   outputs carry their own track. The extracted wiring is 8.7 fF on each
    rectifier gate (lpfp, lpfn) against the 5 fF estimate, 3.9 fF on each
-   follower output, 6.1 fF on each follower gate and 22.2 fF on each
-   low-pass input (lpfap, lpfan), mostly the bottom plate of the 4 pF
-   coupling capacitor. The largest P-N difference is 0.036 fF in the RSSI
+   follower output, 6.1 fF on each follower gate and 22.2 to 22.3 fF on
+   each low-pass input (lpfap, lpfan), mostly the bottom plate of the 4 pF
+   coupling capacitor. The largest P-N difference is 0.091 fF in the RSSI
    and 0.013 fF in the comparator, whose first-stage nodes carry 5.4 fF
    each against the 3 fF estimate. At tt the trip moved by 1 to 2 mVpp
    (note 7.5).
+
+7.9 Benches on the extracted cells
+   With both cells extracted and merged, ``trip`` over ten samples gave the
+   trip and its sigma below, all inside the 150 to 220 mVpp window, with
+   the 600 MHz trip under 300 mVpp and every sigma inside the 10 mVpp
+   budget. The ss_hot run was made on the layout before the dummy resistor
+   stripes were tied to VSS (note 7.10).
+
+   ========  ===================  =====  ===================  =====
+   corner    trip (mVpp)          sigma  trip at 600 MHz      sigma
+   ========  ===================  =====  ===================  =====
+   tt        178.34 to 195.63     4.81   227.24 to 249.40     6.37
+   ss_hot    177.00 to 198.07     5.74   228.18 to 257.57     8.15
+   ss_cold   171.39 to 187.08     4.62   221.88 to 243.08     6.29
+   ff_cold   183.07 to 199.55     4.76   231.94 to 251.80     6.02
+   ========  ===================  =====  ===================  =====
+
+   ``noise_trip`` at tt, on the earlier layout, gave an rms ratio of 0.955,
+   no idle rise and a trip of 168.04 mVpp. The ``model`` bench at tt, on
+   the earlier layout, measured the comparator at 8.39 and 8.32 ns for
+   10 mV of overdrive, rising and falling, with 10.30 mV of hysteresis,
+   against 9.11 ns on the schematic with its wire loads. Part of that gain
+   is the gate-to-contact capacitance that the extracted netlist leaves out
+   (``pre_layout=0``). A trip sample took 91 s of CPU at tt and 102 s at
+   ff_cold, two runs at once, against 40 s and the schematic's 36 and
+   60 s. Run alone by ngspice on one thread, one tt sample took 60 s, and
+   41 s with the RSSI as its schematic, so the extracted RSSI, with 96 rppd
+   stripes where the schematic has 13 resistors, costs about a third. The
+   budget stays open in ``signoff/pending``.
+
+7.10 Floating dummy stripes in the RC netlist
+   The dummy stripes at the ends of each resistor bank had their ends
+   shorted and no other tie, which Magic's capacitance netlist simulated,
+   but in its RC netlist (``parasitics = "rc"``) the operating point of
+   ``trip`` at ss_cold failed on a singular matrix at a dummy's node and
+   both samples gave no value. The dummies are now tied to VSS. On the RC
+   netlists of both cells, merged as in the capacitance flow, two samples
+   at ss_cold gave a trip of 180.17 to 185.94 mVpp and 264.31 to
+   273.51 mVpp at 600 MHz, with warnings of a singular matrix at internal
+   nodes of the load stripes before gmin stepping converged. A sample took
+   about 260 s of CPU. Against the capacitance netlist at ss_cold (171.39
+   to 187.08 and 221.88 to 243.08 mVpp over ten samples) the wire
+   resistance raises the 600 MHz trip by about 30 mVpp. The likely cause,
+   not confirmed by a run, is the series resistance of the narrow low-pass
+   routes, since lpfp and lpfn reach the rectifier gates behind 0.65 kohm
+   of R2 on 0.3 um Metal2 gate buses along the rectifier row. The row still
+   holds, with less margin. Shorter and wider low-pass
+   and follower routes were not tried, and ss_hot was not run on the RC
+   netlists.
