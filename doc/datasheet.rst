@@ -770,7 +770,7 @@ capacitance. The table below gives that difference.
      - Largest difference
    * - rssi
      - INP/INN, folp/foln, bufp/bufn, lpfap/lpfan, lpfp/lpfn
-     - 0.036 fF
+     - 0.091 fF
    * - comparator
      - INP/INN, left/right
      - 0.013 fF
@@ -898,8 +898,11 @@ attempts recorded in the design notes.
      - 12.1 CPU-minutes at tt and 21.8 at ss_cold, two runs at once
      - 12 minutes a corner
    * - trip run time
-     - 36 s at tt and 60 s at ff_cold a sample, two runs at once
+     - 36 s at tt and 60 s at ff_cold a sample, two runs at once, and 91 s and 102 s with the RSSI and comparator extracted
      - 40 s a sample
+   * - kit's KLayout LVS of the RSSI and comparator
+     - no match (bulk terminals on nets of their own, shorted dummies kept)
+     - a match, as Magic and netgen give
    * - extracted bandwidth at ss_cold
      - 618.8 MHz
      - 660 MHz design target (the 600 MHz limit holds)
