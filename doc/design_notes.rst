@@ -686,20 +686,22 @@ both cells, run while drawing. Those run folders were not kept.
    With both cells extracted and merged, ``trip`` over ten samples gave the
    trip and its sigma below, all inside the 150 to 220 mVpp window, with
    the 600 MHz trip under 300 mVpp and every sigma inside the 10 mVpp
-   budget. The ss_hot run was made on the layout before the dummy resistor
-   stripes were tied to VSS (note 7.10).
+   budget.
 
    ========  ===================  =====  ===================  =====
    corner    trip (mVpp)          sigma  trip at 600 MHz      sigma
    ========  ===================  =====  ===================  =====
    tt        178.34 to 195.63     4.81   227.24 to 249.40     6.37
-   ss_hot    177.00 to 198.07     5.74   228.18 to 257.57     8.15
+   ss_hot    177.00 to 198.27     5.80   228.36 to 257.48     8.04
    ss_cold   171.39 to 187.08     4.62   221.88 to 243.08     6.29
    ff_cold   183.07 to 199.55     4.76   231.94 to 251.80     6.02
    ========  ===================  =====  ===================  =====
 
-   ``noise_trip`` at tt, on the earlier layout, gave an rms ratio of 0.955,
-   no idle rise and a trip of 168.04 mVpp. The ``model`` bench at tt, on
+   ``noise_trip`` at tt, on the layout before the dummy resistor stripes
+   were tied to VSS (note 7.10), gave an rms ratio of 0.955,
+   no idle rise and a trip of 168.04 mVpp, and ``postamp_noise`` gave
+   20.99 mV at tt and 22.84 mV at ss_hot at the rectifier input against
+   25 mV. The ``model`` bench at tt, on
    the earlier layout, measured the comparator at 8.39 and 8.32 ns for
    10 mV of overdrive, rising and falling, with 10.30 mV of hysteresis,
    against 9.11 ns on the schematic with its wire loads. Part of that gain
