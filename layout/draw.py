@@ -78,7 +78,7 @@ def read_devices(path):
     lines = []
     with open(path) as handle:
         for raw in handle:
-            line = raw.split("$")[0].rstrip()
+            line = raw.split("$")[0].split(";")[0].rstrip()
             if not line or line.startswith("*"):
                 continue
             if line.startswith("+") and lines:
@@ -399,3 +399,430 @@ def generate(keys, spec_path, gds_path):
     subprocess.run(["klayout", "-zz", "-rd", "pcell_spec=" + spec_path, "-rd",
                     "pcell_gds=" + gds_path, "-r", os.path.abspath(__file__)],
                    check=True, env=environment)
+
+
+# =============================================================================
+# rows, resistor banks, capacitors and the routing channel
+# =============================================================================
+
+NWELL = (31, 0)
+PSD = (14, 0)
+TOP_VIA = 5
+NO_FILL_ACTIV = NOFILL[0]
+NO_FILL_POLY = NOFILL[1]
+NO_FILL = NOFILL[2:]
+NTAP_WIDTH = 1.0
+BUS_PITCH = 0.7
+BAR_PITCH = 0.8
+PIN_PITCH = 1.2
+TRACK_PITCH = 0.9
+
+
+def device_key(kind, w, l, ng):
+    return "%s_w%g_l%g_ng%d" % (kind, w, l, ng)
+
+
+def ntap_key(w, l):
+    return "ntap_w%g_l%g" % (w, l)
+
+
+def ntap(kit, w, l):
+    key = ntap_key(snap(w), snap(l))
+    kit.keys.setdefault(key, ("ntap1", {"w": param(snap(w)), "l": param(snap(l))}))
+    return kit.cell(key)
+
+
+def no_fill(canvas, x0, y0, x1, y1, layers=None):
+    for layer in layers or NO_FILL:
+        canvas.rect(layer, x0, y0, x1, y1)
+
+
+class Transistor:
+    """A schematic MOS drawn as units of unit_fingers fingers each."""
+
+    def __init__(self, name, device, unit_fingers=None):
+        self.name = name
+        self.drain, self.gate, self.source, self.body = device["nets"][:4]
+        self.kind = "pmos" if device["model"].endswith("pmos") else "nmos"
+        p = device["params"]
+        self.w, self.l = um(p["w"]), um(p["l"])
+        self.ng = int(round(p.get("ng", 1)))
+        self.finger = snap(self.w / self.ng)
+        if unit_fingers is None:
+            unit_fingers = 2 if self.ng % 2 == 0 else 1
+        if self.ng % unit_fingers:
+            raise ValueError("%s: %d fingers do not split into units of %d" % (name, self.ng, unit_fingers))
+        self.unit_fingers = unit_fingers
+        self.units = self.ng // unit_fingers
+        self.key = device_key(self.kind, snap(self.finger * unit_fingers), self.l, unit_fingers)
+
+    def pcell(self):
+        return (self.kind, {"w": param(snap(self.finger * self.unit_fingers)), "l": param(self.l),
+                            "ng": self.unit_fingers})
+
+
+def unit_at(kit, key, x, top):
+    probe = Unit(kit, key, 0, 0, False)
+    unit = Unit(kit, key, x, top - probe.height, False)
+    unit.strips = sorted(set(round(s, 4) for s in unit.strips))
+    unit.fingers = sorted(set((round(a, 4), round(b, 4)) for a, b in unit.fingers))
+    return unit
+
+
+class Block:
+    """A placed group: its box and the pins that the channel joins."""
+
+    def __init__(self, name):
+        self.name = name
+        self.box = None
+        self.pins = []
+
+    def grow(self, x0, y0, x1, y1):
+        if self.box is None:
+            self.box = [x0, y0, x1, y1]
+        else:
+            self.box = [min(self.box[0], x0), min(self.box[1], y0),
+                        max(self.box[2], x1), max(self.box[3], y1)]
+
+
+def well_ring(canvas, kit, x0, y0, x1, y1, well):
+    """Substrate-tap ring ('p') or n-well ring ('n') whose inner edge is the box."""
+    if well == "p":
+        return tap_ring(canvas, kit, x0, y0, x1, y1), 0.62
+    t = NTAP_WIDTH
+    left, bottom, right, top = snap(x0 - t), snap(y0 - t), snap(x1 + t), snap(y1 + t)
+    canvas.place(ntap(kit, right - left, t), left, bottom)
+    canvas.place(ntap(kit, right - left, t), left, top - t)
+    # The side pieces stop short of the corners, where their contacts would
+    # come closer than Cnt.b to those of the top and bottom pieces.
+    canvas.place(ntap(kit, t, top - bottom - 2 * t - 0.6), left, bottom + t + 0.3)
+    canvas.place(ntap(kit, t, top - bottom - 2 * t - 0.6), right - t, bottom + t + 0.3)
+    canvas.metal(1, left + 0.05, bottom + 0.05, right - 0.05, bottom + t - 0.05)
+    canvas.metal(1, left + 0.05, top - t + 0.05, right - 0.05, top - 0.05)
+    canvas.metal(1, left + 0.05, bottom + 0.05, left + t - 0.05, top - 0.05)
+    canvas.metal(1, right - t + 0.05, bottom + 0.05, right - 0.05, top - 0.05)
+    canvas.rect(NWELL, left - 0.31, bottom - 0.31, right + 0.31, top + 0.31)
+    return (left, bottom, right, top), t
+
+
+def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=None, drain_order=None):
+    """One row of units, gates up: gate buses on Metal2, drain bars on Metal4.
+
+    slots holds Transistor objects, one per unit, or ("dummy", key). Every
+    unit shares the row's source net, which is also the ring's. Each bus and
+    bar leaves the ring on the exit side and ends in a pin of its own.
+    """
+    block = Block(name)
+    units = []
+    cursor = x
+    for slot in slots:
+        key = slot[1] if isinstance(slot, tuple) else slot.key
+        unit = unit_at(kit, key, cursor, top)
+        unit.device = None if isinstance(slot, tuple) else slot
+        units.append(unit)
+        cursor += unit.width + UNIT_GAP
+    devices = [unit.device for unit in units if unit.device]
+    sources = {device.source for device in devices}
+    if len(sources) != 1:
+        raise ValueError("%s: row with sources %s" % (name, sorted(sources)))
+    source = sources.pop()
+    gates = gate_order or sorted({device.gate for device in devices})
+    drains = drain_order or sorted({device.drain for device in devices})
+    gate_y = {net: top + 1.2 + BUS_PITCH * k for k, net in enumerate(gates)}
+    bar_base = top + 1.2 + BUS_PITCH * len(gates) + 0.3
+    drain_y = {net: bar_base + BAR_PITCH * k for k, net in enumerate(drains)}
+    ceiling = bar_base + BAR_PITCH * (len(drains) - 1) + 0.25
+
+    spans = {}
+    middles = []
+    for unit in units:
+        middle = unit.y + unit.height / 2
+        middles.append(middle)
+        # A single narrow finger gets a gate bar wide enough for its contact.
+        centre = sum(unit.fingers[0]) / 2
+        canvas.rect(POLY, centre - 0.3, unit.top + 0.18, centre + 0.3, unit.top + 0.55)
+        canvas.metal(1, centre - 0.3, unit.top + 0.27, centre + 0.3, unit.top + 0.53)
+        if unit.device is None:
+            draw_unit(canvas, kit, unit, dummy=True)
+            canvas.stack(unit.strips[0], middle, 1, 4)
+            continue
+        device = unit.device
+        draw_unit(canvas, kit, unit, drain_to=drain_y[device.drain], source_mode="m4")
+        canvas.metal(2, centre - 0.3, unit.top + 0.27, centre + 0.3, unit.top + 0.53)
+        canvas.vwire(1, centre, unit.top + 0.3, gate_y[device.gate], 0.2)
+        canvas.stack(centre, gate_y[device.gate], 1, 2)
+        spans.setdefault(("gate", device.gate), []).append(centre)
+        for index, strip in enumerate(unit.strips):
+            if index % 2 == 1:
+                canvas.via(3, strip, drain_y[device.drain])
+                spans.setdefault(("drain", device.drain), []).append(strip)
+
+    first, last = units[0], units[-1]
+    if well == "n":
+        canvas.rect(PSD, first.x - 0.18, min(unit.y for unit in units) - 0.3, last.x + last.width + 0.18,
+                    top + 0.3)
+    inner = (first.x - 0.9, min(unit.y for unit in units) - 0.9, last.x + last.width + 0.9,
+             ceiling + 0.5)
+    ring, t = well_ring(canvas, kit, *inner, well)
+    source_y = (min(middles) + max(middles)) / 2
+    source_half = max(0.35, (max(middles) - min(middles)) / 2 + 0.35)
+
+    # pins beside the ring
+    nets = [("gate", net) for net in gates] + [("drain", net) for net in drains] + [("source", source)]
+    step = PIN_PITCH if exit == "right" else -PIN_PITCH
+    start = ring[2] + 1.2 if exit == "right" else ring[0] - 1.2
+    for k, (role, net) in enumerate(nets):
+        px = snap(start + step * k)
+        if role == "gate":
+            y = gate_y[net]
+            xs = spans[(role, net)] + [px]
+            canvas.hwire(2, min(xs) - 0.2, max(xs) + 0.2, y, 0.3)
+            block.pins.append((net, px, y, 2))
+        elif role == "drain":
+            y = drain_y[net]
+            xs = spans[(role, net)] + [px]
+            canvas.hwire(4, min(xs) - 0.25, max(xs) + 0.25, y, 0.5)
+            block.pins.append((net, px, y, 4))
+        else:
+            y = source_y
+            canvas.metal(4, min(first.x, px) - 0.3, y - source_half, max(last.x + last.width, px) + 0.3,
+                         y + source_half)
+            block.pins.append((net, px, y, 4))
+    for side in (ring[0] + t / 2, ring[2] - t / 2):
+        canvas.stack(side, source_y, 1, 4)
+    block.grow(ring[0] - 0.31, ring[1] - 0.31, ring[2] + 0.31, ring[3] + 0.31)
+    ends = [pin[1] for pin in block.pins]
+    block.grow(min(ends) - 0.5, ring[1], max(ends) + 0.5, ring[3])
+    block.units = units
+    block.ring = ring
+    block.source = source
+    return block
+
+
+def draw_bank(canvas, kit, name, x, y, resistors, facing="up", dummy=True, dummy_net="VSS"):
+    """Vertical rppd stripes, each resistor one stripe or a serpentine.
+
+    resistors is a list of (name, nets, w, l, count). Both ends of every
+    resistor come out at its facing end: a serpentine of an even count
+    does so by itself, and a single stripe brings its far end back on a
+    Metal2 line beside it. Dummy stripes at each end are shorted and tied to
+    dummy_net, as a floating dummy stops the operating point of Magic's RC
+    netlist.
+    """
+    block = Block(name)
+    stripes = []
+    first, last = resistors[0], resistors[-1]
+    ends = [("dummy", None, first[2], first[3] / first[4], 1)] if dummy else []
+    tail = [("dummy", None, last[2], last[3] / last[4], 1)] if dummy else []
+    for resistor in ends + list(resistors) + tail:
+        label, nets, w, l, count = resistor
+        if label != "dummy" and count % 2 and count != 1:
+            raise ValueError("%s: %s needs one stripe or an even count" % (name, label))
+        piece = snap(l / count)
+        key = rppd_key(w, piece)
+        kit.keys.setdefault(key, ("rppd", {"w": param(w), "l": param(piece), "b": 0}))
+        group = []
+        for _ in range(count):
+            canvas.place(kit.cell(key), x + 0.2, y)
+            group.append({"x": snap(x + 0.2 + w / 2), "low": y - 0.28, "high": y + piece + 0.28, "w": w})
+            x += w + 0.4 + RES_GAP
+        if count == 1 and label != "dummy":
+            x += 0.8
+        stripes.append((label, nets, group))
+        block.grow(group[0]["x"] - w / 2 - 0.4, y - 0.8, x - RES_GAP, y + piece + 0.8)
+    near = "high" if facing == "up" else "low"
+    far = "low" if facing == "up" else "high"
+    sign = 1 if facing == "up" else -1
+    for label, nets, group in stripes:
+        if label == "dummy":
+            canvas.vwire(1, group[0]["x"], group[0]["low"], group[0]["high"], 0.3)
+            block.pins.append((dummy_net, group[0]["x"], group[0][near], 1))
+            continue
+        for index in range(1, len(group)):
+            end = far if index % 2 == 1 else near
+            canvas.hwire(1, group[index - 1]["x"] - 0.15, group[index]["x"] + 0.15, group[index][end], 0.3)
+        block.pins.append((nets[0], group[0]["x"], group[0][near], 1))
+        last = group[-1]
+        if len(group) > 1:
+            block.pins.append((nets[1], last["x"], last[near], 1))
+            continue
+        side = snap(last["x"] + last["w"] / 2 + 0.45)
+        canvas.stack(last["x"], last[far], 1, 2)
+        canvas.hwire(2, last["x"], side + 0.15, last[far], 0.3)
+        tip = last[near] + sign * 1.2
+        canvas.vwire(2, side, min(last[far], tip) - 0.15, max(last[far], tip) + 0.15, 0.3)
+        block.pins.append((nets[1], side, tip, 2))
+        block.grow(side, min(tip, y), side + 0.5, max(tip, y))
+    block.stripes = stripes
+    return block
+
+
+def draw_mim(canvas, kit, name, key, side, x, y, nets, facing="down", offset=None):
+    """MIM with both plates brought out below (or above) it on Metal5."""
+    block = Block(name)
+    canvas.place(kit.cell(key), x, y)
+    plate = kit.boxes(key, METAL[6])
+    a, b, c, d = max(plate, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    top_plate = (x + a, y + b, x + c, y + d)
+    offset = side / 4 if offset is None else offset
+    top_x = snap(x + side / 2 - offset)
+    bottom_x = snap(x + side / 2 + offset)
+    if facing == "down":
+        land = y - 3.2
+        canvas.metal(6, top_x - 0.85, land - 0.85, top_x + 0.85, top_plate[1] + 1.0)
+        canvas.vwire(5, bottom_x, land - 0.3, y - 0.3, 0.6)
+    else:
+        land = y + side + 3.2
+        canvas.metal(6, top_x - 0.85, top_plate[3] - 1.0, top_x + 0.85, land + 0.85)
+        canvas.vwire(5, bottom_x, y + side + 0.3, land + 0.3, 0.6)
+    canvas.stack(top_x, land, 5, 6)
+    block.pins.append((nets[0], top_x, land, 5))
+    block.pins.append((nets[1], bottom_x, land, 5))
+    block.grow(x - 0.6, min(y, land) - 0.9, x + side + 0.6, max(y + side, land) + 0.9)
+    return block
+
+
+def place_block(canvas, block, sub, dx, dy):
+    """Place a block drawn in its own cell; returns its pins and box moved."""
+    canvas.place(sub.cell, dx, dy)
+    pins = [(net, snap(x + dx), snap(y + dy), level) for net, x, y, level in block.pins]
+    box = [block.box[0] + dx, block.box[1] + dy, block.box[2] + dx, block.box[3] + dy]
+    return pins, box
+
+
+class Channel:
+    """Horizontal Metal4 tracks with Metal3 drops to every pin.
+
+    Pins below the channel reach tracks in its lower half and pins above it
+    tracks in its upper half, so drops from the two sides never meet. A net
+    with pins on both sides has a track in each half, joined by a bridge
+    left of the blocks.
+    """
+
+    def __init__(self, y0, lower, upper, widths=None):
+        self.y0 = y0
+        self.widths = widths or {}
+        self.track = {}
+        y = y0
+        for side, order in (("lower", lower), ("upper", upper)):
+            for net in order:
+                half = self.widths.get(net, 0.4) / 2
+                y += half
+                self.track[(net, side)] = snap(y + 0.5)
+                y += half + TRACK_PITCH - 0.4
+            y += 0.6
+        self.y1 = y + 1.0
+
+    def route(self, canvas, pins, pairs=(), stubs=None, bridge_x=-2.0):
+        by_track = {}
+        for net, x, y, level in pins:
+            side = "lower" if y < self.y0 else "upper"
+            if (net, side) not in self.track:
+                raise ValueError("no %s track for net %s" % (side, net))
+            by_track.setdefault((net, side), []).append((x, y, level))
+        drops = []
+        for (net, side), points in by_track.items():
+            ty = self.track[(net, side)]
+            width = min(0.6, self.widths.get(net, 0.3))
+            for x, y, level in points:
+                if level < 3:
+                    canvas.stack(x, y, level, 3)
+                elif level > 3:
+                    canvas.stack(x, y, 3, level)
+                canvas.vwire(3, x, min(y, ty) - 0.2, max(y, ty) + 0.2, width)
+                canvas.stack(x, ty, 3, 4)
+                drops.append((net, x, min(y, ty), max(y, ty), width))
+
+        # bridges
+        spans = {key: [min(p[0] for p in points), max(p[0] for p in points)]
+                 for key, points in by_track.items()}
+        shared = sorted({net for net, side in by_track if (net, "lower") in by_track
+                         and (net, "upper") in by_track}, key=lambda net: self.track[(net, "lower")])
+        self.bridges = {}
+        for k, net in enumerate(shared):
+            x = snap(bridge_x - 1.2 * k)
+            low, high = self.track[(net, "lower")], self.track[(net, "upper")]
+            width = min(0.6, self.widths.get(net, 0.3))
+            canvas.vwire(3, x, low - 0.2, high + 0.2, width)
+            canvas.stack(x, low, 3, 4)
+            canvas.stack(x, high, 3, 4)
+            drops.append((net, x, low, high, width))
+            for side in ("lower", "upper"):
+                spans[(net, side)][0] = min(spans[(net, side)][0], x)
+            self.bridges[net] = x
+        for index, (net, x, y0, y1, width) in enumerate(drops):
+            for other, ox, oy0, oy1, owidth in drops[index + 1:]:
+                if other != net and abs(ox - x) < (width + owidth) / 2 + 0.45 \
+                        and oy0 < y1 + 0.5 and y0 < oy1 + 0.5:
+                    raise ValueError("drops of %s and %s collide at x %.2f" % (net, other, x))
+
+        for net, extra in (stubs or {}).items():
+            for side in ("lower", "upper"):
+                if (net, side) in spans:
+                    span = spans[(net, side)]
+                    span[0], span[1] = min(span[0], extra[0]), max(span[1], extra[1])
+                    break
+        for first, second in pairs:
+            for side in ("lower", "upper"):
+                if (first, side) in spans and (second, side) in spans:
+                    a, b = spans[(first, side)], spans[(second, side)]
+                    length = max(a[1] - a[0], b[1] - b[0])
+                    for span in (a, b):
+                        span[1] = span[0] + length
+        for (net, side), (a, b) in spans.items():
+            canvas.hwire(4, a - 0.4, b + 0.4, self.track[(net, side)], self.widths.get(net, 0.4))
+        self.spans = spans
+        return spans
+
+
+# =============================================================================
+# wiring balance of an extracted netlist
+# =============================================================================
+
+def wire_balance(path, pairs, total_name="wiring_ff"):
+    """Print the worst P/N difference of extracted capacitance over the pairs."""
+    total = {}
+    nets = {net for pair in pairs for net in pair}
+    wiring = 0.0
+    for ends, value in capacitor_lines(path):
+        for name in ends:
+            if name in nets:
+                total[name] = total.get(name, 0.0) + value
+                wiring += value
+    missing = sorted(nets - set(total))
+    if missing:
+        raise SystemExit("balance: no extracted capacitance on " + " ".join(missing))
+    worst = max(abs(total[a] - total[b]) for a, b in pairs)
+    print("pn_mismatch_ff = %.3f" % worst)
+    print("%s = %.2f" % (total_name, wiring))
+    for a, b in pairs:
+        print("* %-6s %7.2f fF  %-6s %7.2f fF" % (a, total[a], b, total[b]))
+    return worst
+
+
+def capacitor_lines(path):
+    """Nets and value in fF of every capacitor line of an extracted netlist."""
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or not words[0].upper().startswith("C"):
+                continue
+            if len(words) != 4:
+                raise SystemExit("capacitance: unreadable capacitor line: " + line.strip())
+            text = words[3]
+            if len(text) > 1 and text[-1] in "Ff" and text[-2] in "fpnum":
+                text = text[:-1]
+            yield [net.split(".")[-1] for net in words[1:3]], parse_value(text) * 1e15
+
+
+def wire_coupling(path, pairs):
+    """Print the largest extracted capacitance between the P and N nodes of one pair."""
+    coupled = {frozenset(pair): 0.0 for pair in pairs}
+    for nets, value in capacitor_lines(path):
+        if frozenset(nets) in coupled:
+            coupled[frozenset(nets)] += value
+    worst = max(coupled.values())
+    print("pn_coupling_ff = %.3f" % worst)
+    for a, b in pairs:
+        print("* %-6s to %-6s %6.2f fF" % (a, b, coupled[frozenset((a, b))]))
+    return worst

@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
     Canvas, Kit, METAL, MIM_MAX_AREA, Mos, RES_GAP, STRIP, UNIT_GAP, Unit, cmim_key, no_fill_tiled,
-    port, draw_unit, gate_bus_y, generate, mos_key, param, parse_value, read_devices, rppd_key,
-    snap, strap, tap_ring, um)
+    port, draw_unit, gate_bus_y, generate, mos_key, param, read_devices, rppd_key,
+    snap, strap, tap_ring, um, wire_balance, wire_coupling)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "postamp.spice")
@@ -1019,46 +1019,6 @@ def draw_offset_loop(canvas, kit, devices, y_top, outs, igm_drop, vcm_x, vcm_top
 # wiring balance of the extracted netlist
 # =============================================================================
 
-def balance(path):
-    """Print the worst P/N difference of extracted capacitance on the chain nodes."""
-    devices = read_devices(SCHEMATIC)
-    pairs = [(devices["XCIP"]["nets"][1], devices["XCIN"]["nets"][1])]
-    for index in range(1, 7):
-        a, b = (devices["XM%d%s" % (index, side)]["nets"][0] for side in "AB")
-        pairs.append((a, b))
-    total = {}
-    chain_nets = {net for pair in pairs for net in pair}
-    wiring = 0.0
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or not words[0].upper().startswith("C"):
-                continue
-            if len(words) != 4:
-                sys.exit("balance: unreadable capacitor line: " + line.strip())
-            text = words[3]
-            if len(text) > 1 and text[-1] in "Ff" and text[-2] in "fpnum":
-                text = text[:-1]
-            value = parse_value(text) * 1e15
-            for net in words[1:3]:
-                name = net.split(".")[-1]
-                if name in chain_nets:
-                    total[name] = total.get(name, 0.0) + value
-                    wiring += value
-    missing = sorted(chain_nets - set(total))
-    if missing:
-        sys.exit("balance: no extracted capacitance on " + " ".join(missing))
-    worst = max(abs(total[a] - total[b]) for a, b in pairs)
-    print("pn_mismatch_ff = %.3f" % worst)
-    print("chain_wiring_ff = %.2f" % wiring)
-    for a, b in pairs:
-        print("* %-6s %7.2f fF  %-6s %7.2f fF" % (a, total[a], b, total[b]))
-
-
-# =============================================================================
-# P-N coupling of the extracted netlist
-# =============================================================================
-
 def chain_pairs(devices):
     pairs = [(devices["XCIP"]["nets"][1], devices["XCIN"]["nets"][1])]
     for index in range(1, 7):
@@ -1066,33 +1026,15 @@ def chain_pairs(devices):
     return pairs
 
 
-def pn_coupling(path):
-    """Print the largest extracted capacitance between the P and N nodes of one chain stage."""
+def balance(path):
+    """Print the worst P/N difference and coupling of extracted capacitance on the chain nodes."""
     pairs = chain_pairs(read_devices(SCHEMATIC))
-    coupled = {frozenset(pair): 0.0 for pair in pairs}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or not words[0].upper().startswith("C"):
-                continue
-            if len(words) != 4:
-                sys.exit("coupling: unreadable capacitor line: " + line.strip())
-            text = words[3]
-            if len(text) > 1 and text[-1] in "Ff" and text[-2] in "fpnum":
-                text = text[:-1]
-            nets = frozenset(net.split(".")[-1] for net in words[1:3])
-            if nets in coupled:
-                coupled[nets] += parse_value(text) * 1e15
-    worst = max(coupled.values())
-    print("pn_coupling_ff = %.3f" % worst)
-    for a, b in pairs:
-        print("* %-6s to %-6s %6.2f fF" % (a, b, coupled[frozenset((a, b))]))
+    wire_balance(path, pairs, "chain_wiring_ff")
+    wire_coupling(path, pairs)
 
 
 if __name__ == "__main__":
     if len(sys.argv) > 1 and sys.argv[1] == "--balance":
-        netlist = sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"]
-        balance(netlist)
-        pn_coupling(netlist)
+        balance(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"])
     else:
         main()
