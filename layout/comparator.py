@@ -8,13 +8,14 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
-    Canvas, Channel, Kit, NO_FILL_POLY, Transistor, draw_row, generate, no_fill, place_block, port,
-    read_devices, snap, wire_balance)
+    Canvas, Channel, Kit, NO_FILL_ACTIV, NO_FILL_POLY, Transistor, draw_row, generate, no_fill, place_block, port,
+    read_devices, snap, wire_balance, write_cell)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "comparator.spice")
 OUT_DIR = os.path.join(ROOT, "build", "layout")
 OUT_GDS = os.path.join(OUT_DIR, "comparator.gds")
+OUT_BLOCKED = os.path.join(OUT_DIR, "comparator_nofill.gds")
 PCELL_SPEC = os.path.join(OUT_DIR, "comparator_pcells.json")
 PCELL_GDS = os.path.join(OUT_DIR, "comparator_pcells.gds")
 
@@ -98,7 +99,7 @@ def draw(gdstk, kit, devices):
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     no_fill(canvas, x0, y0, x1, y1)
     for box in boxes:
-        no_fill(canvas, *box, layers=[NO_FILL_POLY])
+        no_fill(canvas, *box, layers=[NO_FILL_POLY, NO_FILL_ACTIV])
     return canvas
 
 
@@ -128,9 +129,7 @@ def main():
             break
     else:
         raise RuntimeError("PCells still missing: %s" % sorted(kit.missing))
-    library = gdstk.Library("comparator", unit=1e-6, precision=1e-9)
-    library.add(canvas.cell, *canvas.cell.dependencies(True))
-    library.write_gds(OUT_GDS)
+    write_cell(gdstk, canvas, OUT_GDS, OUT_BLOCKED)
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     print("wrote %s, %.2f by %.2f um" % (OUT_GDS, x1 - x0, y1 - y0))
 

@@ -401,6 +401,23 @@ def generate(keys, spec_path, gds_path):
                    check=True, env=environment)
 
 
+def write_cell(gdstk, canvas, path, blocked_path):
+    """Write the cell without its no-fill shapes to path, and with them to blocked_path.
+
+    Magic's rules read the no-fill datatype as obstruction types. Over Activ
+    and poly they remove devices, and on the metals they drop most of the
+    wiring capacitance, so the cell that signoff extracts carries none and
+    the copy for the chip carries all of them.
+    """
+    blocked = canvas.cell.copy(canvas.cell.name)
+    canvas.cell.filter([layer for layer in NOFILL], remove=True)
+    for cell, out in ((canvas.cell, path), (blocked, blocked_path)):
+        library = gdstk.Library(canvas.cell.name, unit=1e-6, precision=1e-9)
+        library.add(cell, *cell.dependencies(True))
+        library.write_gds(out)
+        print("wrote", out)
+
+
 # =============================================================================
 # rows, resistor banks, capacitors and the routing channel
 # =============================================================================

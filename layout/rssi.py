@@ -10,12 +10,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from layout.draw import (  # noqa: E402
     Canvas, Channel, Kit, MIM_MAX_AREA, Transistor, cmim_key, draw_bank, draw_mim, draw_row,
     generate, NO_FILL_ACTIV, NO_FILL_POLY, no_fill, param, place_block, port, read_devices, snap, um,
-    wire_balance)
+    wire_balance, write_cell)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "rssi.spice")
 OUT_DIR = os.path.join(ROOT, "build", "layout")
 OUT_GDS = os.path.join(OUT_DIR, "rssi.gds")
+OUT_BLOCKED = os.path.join(OUT_DIR, "rssi_nofill.gds")
 PCELL_SPEC = os.path.join(OUT_DIR, "rssi_pcells.json")
 PCELL_GDS = os.path.join(OUT_DIR, "rssi_pcells.gds")
 
@@ -162,14 +163,12 @@ def draw(gdstk, kit, devices):
     for net in ("ENV", "ENVREF", "IB", "VDD", "VSS"):
         port(canvas, net, 4, spans[(net, "lower")][1], channel.track[(net, "lower")])
 
-    # No-fill over every block, and over the channel on the metals. Magic
-    # reads Activ:nofill over a transistor or an rppd as an obstruction that
-    # removes the device, so that layer covers only the capacitors.
+    # No-fill on the metals over the whole cell, and on Activ and GatPoly block
+    # by block, so that no merged shape passes the 400 um of GFil.i
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     no_fill(canvas, x0, y0, x1, y1)
-    for name, box in boxes:
-        layers = [NO_FILL_POLY] + ([NO_FILL_ACTIV] if name.startswith("XC") else [])
-        no_fill(canvas, *box, layers=layers)
+    for _, box in boxes:
+        no_fill(canvas, *box, layers=[NO_FILL_POLY, NO_FILL_ACTIV])
     return canvas
 
 
@@ -202,9 +201,7 @@ def main():
             break
     else:
         raise RuntimeError("PCells still missing: %s" % sorted(kit.missing))
-    library = gdstk.Library("rssi", unit=1e-6, precision=1e-9)
-    library.add(canvas.cell, *canvas.cell.dependencies(True))
-    library.write_gds(OUT_GDS)
+    write_cell(gdstk, canvas, OUT_GDS, OUT_BLOCKED)
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     print("wrote %s, %.2f by %.2f um" % (OUT_GDS, x1 - x0, y1 - y0))
 
