@@ -120,13 +120,16 @@ KIT_DRC := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 KIT_LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 
 kit: layout
-	mkdir -p build/kit
-	$(PYTHON) layout/cdl.py circuits/postamp.spice build/kit/postamp.cdl \
-	  --drawn build/layout/postamp_lvs.json --gds build/layout/postamp.gds
-	$(PYTHON) $(KIT_LVS) --layout=build/layout/postamp.gds --netlist=build/kit/postamp.cdl \
-	  --topcell=postamp --run_dir=build/kit/lvs
-	-$(PYTHON) $(KIT_DRC) --path=build/layout/postamp_nofill.gds --topcell=postamp --mp=1 \
-	  --density_thr=1 --antenna --run_dir=build/kit/drc
+	@status=0; for cell in $(DRAWN); do \
+	  mkdir -p build/kit/$$cell; \
+	  drawn=""; [ -f build/layout/$${cell}_lvs.json ] && drawn="--drawn build/layout/$${cell}_lvs.json"; \
+	  $(PYTHON) layout/cdl.py circuits/$$cell.spice build/kit/$$cell/$$cell.cdl $$drawn \
+	    --gds build/layout/$$cell.gds || status=1; \
+	  $(PYTHON) $(KIT_LVS) --layout=build/layout/$$cell.gds --netlist=build/kit/$$cell/$$cell.cdl \
+	    --topcell=$$cell --run_dir=build/kit/$$cell/lvs || status=1; \
+	  $(PYTHON) $(KIT_DRC) --path=build/layout/$${cell}_nofill.gds --topcell=$$cell --mp=1 \
+	    --density_thr=1 --antenna --run_dir=build/kit/$$cell/drc || true; \
+	done; exit $$status
 
 clean:
 	rm -rf build
