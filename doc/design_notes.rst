@@ -448,6 +448,19 @@ README, from its CI run.
    figures to the last digit (rms ratio 0.95704, trip with noise
    170.15 mVpp, without 197.23 mVpp).
 
+4.12 Dummies in the merged extraction
+   The drawn cells carry dummy transistors and resistor stripes whose every
+   terminal sits on one net. They carry no current and add no capacitance,
+   so the merge of the extraction (``layout/reduce.py``) now drops them: 10
+   of the RSSI's 96 rppd stripes and 15 of its 37 transistors, and 5
+   transistors and 14 stripes of the post-amplifier. ``postamp_ac_gate`` at
+   ss_cold gave the same 52.746 dB and 540.99 MHz before and after. Joining
+   the series stripes of each resistor into one device was tried as well.
+   It brought the RSSI to the schematic's 13 resistors and a trip sample
+   from 71 to 47 s of CPU, but it moved ``postamp_ac_gate`` at ss_cold to
+   52.513 dB and 552.06 MHz, because each stripe of the kit's rppd carries
+   its own end resistance, which one long device does not. It was not kept.
+
 5. Layout of the Post-Amplifier
 ===============================
 

@@ -7,6 +7,7 @@ import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTOR   = "rppd"
 GROUND     = "VSS"
 COUPLING_F = 0.1e-15   # smaller couplings are lumped to ground on both sides
 
@@ -64,8 +65,35 @@ def lump(lines):
     return kept[:ends[-1]] + ground + kept[ends[-1]:]
 
 
+def device(words):
+    """Model, nets and parameters of a device line, or None for any other line."""
+    if not words or words[0][0] not in "Xx":
+        return None
+    nets = [word for word in words[1:] if "=" not in word]
+    params = [word for word in words[1:] if "=" in word]
+    if len(nets) < 3 or nets[-1] not in MOS_MODELS + (RESISTOR,):
+        return None
+    return nets[-1], nets[:-1], params
+
+
+def drop_shorted(lines):
+    """Lines without the devices whose every terminal lies on one net.
+
+    Such a device (a dummy at the end of a row or bank) carries no current
+    and adds no capacitance, so the circuit is unchanged without it.
+    """
+    kept = []
+    for line in lines:
+        found = device(line.split())
+        if found and len(set(found[1])) == 1:
+            continue
+        kept.append(line)
+    return kept
+
+
 def reduce(text):
-    """The netlist with every group of identical MOS units written once with m.
+    """The netlist with every group of identical MOS units written once with m
+    and the shorted dummies dropped.
 
     Units are identical when nets, model and every parameter agree, so the
     merged line simulates exactly as the units do. The kit draws the
@@ -76,7 +104,7 @@ def reduce(text):
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ValueError("no .subckt in the netlist")
-    lines = lump(lines)
+    lines = drop_shorted(lump(lines))
     groups, kept = {}, []
     for line in lines:
         words = line.split()

@@ -76,3 +76,20 @@ def test_small_couplings_go_to_ground_and_large_ones_stay(order):
 def test_garbled_netlists_fail(text):
     with pytest.raises(ValueError):
         reduce(text)
+
+
+# ---------------------------------------------------------------- shorted dummies
+
+RES = "VSS rppd l=10u w=0.5u b=0"
+
+
+def resistors(text):
+    return [line.split() for line in text.splitlines() if " rppd " in line]
+
+
+def test_shorted_dummies_are_dropped_and_others_kept():
+    text = (HEAD + f"X1 D G S VSS {UNIT}\n" + f"X2 VSS VSS VSS VSS {UNIT}\n" + f"X3 S S S VSS {UNIT}\n"
+            + "X4 VSS VSS VSS rppd l=10u w=0.5u b=0\n" + "X5 D D VSS rppd l=10u w=0.5u b=0\n" + TAIL)
+    out = reduce(text)
+    assert [words[0] for words in devices(out)] == ["X1", "X3"]
+    assert [words[0] for words in resistors(out)] == ["X5"]
