@@ -456,8 +456,9 @@ README, from its CI run.
    transistors and 14 stripes of the post-amplifier. ``postamp_ac_gate`` at
    ss_cold gave the same 52.746 dB and 540.99 MHz before and after. Joining
    the series stripes of each resistor into one device was tried as well.
-   It brought the RSSI to the schematic's 13 resistors and a trip sample
-   from 71 to 47 s of CPU, but it moved ``postamp_ac_gate`` at ss_cold to
+   With the dummies dropped too, it brought the RSSI to the schematic's 13
+   resistors and a trip sample at tt from 71 to 47 s of CPU (five runs, two
+   at once), but it moved ``postamp_ac_gate`` at ss_cold to
    52.513 dB and 552.06 MHz, because each stripe of the kit's rppd carries
    its own end resistance, which one long device does not. It was not kept.
 
