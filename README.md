@@ -188,13 +188,11 @@ by Icarus for ngspice's `d_cosim`, with
 
 The `model` bench characterises the blocks at a corner, fits the model's
 parameters and runs the model with the logic, ladder and buffer over every
-placement of the in-band code. The typical card that the logic bench uses,
-`model/typical.model`, is generated from its tt run by
-
-    make model-typical
+placement of the in-band code.
 
 The sweep logic has three benches of its own: `logic` (the RTL in Icarus
-around the model, self-checking against the timing of the sweep), `logic_reset`
+around the model, which it fits to the blocks at tt in its own run,
+self-checking against the timing of the sweep), `logic_reset`
 (the mapped gates in Icarus with the kit's cell models, from power-up with an
 unknown state) and `flow` (`flow/run.py`, the kit's stock OpenROAD flow at the
 slow and fast corners with a 5% derate). Each runs alone with, for example,
@@ -207,10 +205,11 @@ failures included, are written to `signoff/crossings/results.md`:
 
     make crossed
 
-The drawn post-amplifier's benches also run on Magic's RC netlist at ss_cold
-and ss_hot, outside CI, with the results in `signoff/rc/results.md`, and the
-kit's own DRC (with density and antenna) and KLayout LVS run on the drawn cell
-and its no-fill copy, with
+The short benches of the drawn cells (`postamp_ac`, `postamp_noise` and
+`trip`) also run on Magic's RC netlists at ss_cold and ss_hot, outside CI,
+with the results, failures included, in `signoff/rc/results.md`. The kit's
+own DRC (with density and antenna, on each cell's no-fill copy) and KLayout
+LVS run on every drawn cell with
 
     make rc
     make kit
@@ -240,7 +239,7 @@ The folders are laid out as below.
 |---|---|
 | `circuits/` | one block a file, and the top `frontend.spice` |
 | `rtl/`, `flow/` | sweep logic, its synthesis script, the netlist writer and the OpenROAD flow script |
-| `model/` | Verilog-A model, its characterisation and sweep bench, the IF mapping and the typical card |
+| `model/` | Verilog-A model, its characterisation and sweep bench, and the IF mapping |
 | `benches/` | ngspice decks, one a bench, and the bench models in `fixture.inc` |
 | `measure/` | measurements of the benches, with tests in `tests/`, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `sizing/` | gm/ID and delay tables built in ngspice (`make sizing`) |
