@@ -349,7 +349,7 @@ below.
      - minor
      - Interdigitated loads beside their pairs, couplings held on the
        extracted netlist
-     - rows ``postamp_wire_balance`` and ``postamp_wire_coupling``, extracted
+     - rows ``postamp_wire_balance`` and ``postamp_pn_coupling``, extracted
        ``postamp_ac``
 
 The reviewers also found these sound: the gain under mismatch on the merged
