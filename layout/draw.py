@@ -157,6 +157,15 @@ class Canvas:
         for level in range(low, high):
             self.via(level, x, y)
 
+    def stack_row(self, x, y, low, high, count):
+        """Via stack with count vias a level in a row along x, centred on x."""
+        span = (count - 1) * VIA_PITCH
+        for level in range(low, high + 1):
+            self.metal(level, x - span / 2 - PAD / 2, y - PAD / 2, x + span / 2 + PAD / 2, y + PAD / 2)
+        for level in range(low, high):
+            for index in range(count):
+                self.via(level, x - span / 2 + index * VIA_PITCH, y)
+
     def via_column(self, level, x, y0, y1):
         count = max(1, int((y1 - y0 - 0.1 - VIA_SIZE) / VIA_PITCH) + 1)
         span = (count - 1) * VIA_PITCH

@@ -10,9 +10,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
-    Canvas, Kit, METAL, MIM_MAX_AREA, Mos, RES_GAP, STRIP, UNIT_GAP, Unit, cmim_key, no_fill_tiled,
-    port, draw_unit, gate_bus_y, generate, mos_key, param, parse_value, read_devices, rppd_key,
-    snap, strap, tap_ring, um)
+    Canvas, Kit, METAL, MIM_MAX_AREA, Mos, PAD, RES_GAP, STRIP, UNIT_GAP, Unit, VIA_PITCH, cmim_key,
+    no_fill_tiled, port, draw_unit, gate_bus_y, generate, mos_key, param, parse_value,
+    read_devices, rppd_key, snap, strap, tap_ring, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "postamp.spice")
@@ -280,6 +280,7 @@ def collect_keys(devices):
 
 TAIL_WIDTH = 24.0
 VSS_WIDTH = 6.0
+VDD_WIDTH = 6.0
 DIODES = {2: "XMD", 5: "XMO"}   # mirror diodes by chain stage
 LOWER_BAR_WIDTH = 0.9
 
@@ -313,11 +314,18 @@ def stage_sides(devices, pair_names, net_top, by="gate"):
     raise RuntimeError("pair %s has no %s on %s" % (pair_names, by, net_top))
 
 
-def link_gate(canvas, x, bar_y, bus_y, bus_x):
+def link_gate(canvas, x, bar_y, bus_y, bus_x, vias=1):
     """Incoming Metal3 bar down to a Metal2 gate bus at a junction."""
     canvas.vwire(3, x, min(bar_y, bus_y) - 0.25, max(bar_y, bus_y) + 0.25, 0.5)
-    canvas.stack(x, bus_y, 2, 3)
-    canvas.hwire(2, min(x, bus_x), max(x, bus_x), bus_y, 0.26)
+    if vias == 1:
+        canvas.stack(x, bus_y, 2, 3)
+        canvas.hwire(2, min(x, bus_x), max(x, bus_x), bus_y, 0.26)
+        return
+    step = (vias - 1) * VIA_PITCH / 2
+    centre = x + step if bus_x > x else x - step
+    canvas.stack_row(centre, bus_y, 2, 3, vias)
+    canvas.hwire(3, min(x, centre), max(x, centre), bus_y, 0.38)
+    canvas.hwire(2, min(x, bus_x), max(x, bus_x), bus_y, 0.38)
 
 
 def draw_loads(canvas, kit, devices, x, axis, top_name, bottom_name, bar_top, bar_bottom,
@@ -371,22 +379,30 @@ def draw_split_loads(canvas, kit, stripe, x, axis, bar_top, bar_bottom, vdd_rail
     DRAWN["dummies"] += [["R", half_w, l]] * 2
     tops, bottoms = (placed[1], placed[3]), (placed[2], placed[4])
 
+    # Every stripe end takes a row of vias across its width, because single
+    # vias here add tens of ohms to each side's load. Columns wider than
+    # 0.86 um loaded the upper drain of the input stage 1.5 fF more than
+    # the lower one.
+    vias = max(1, int((half_w - PAD) / VIA_PITCH) + 1)
+    reach = 0.43 if vias > 1 else 0.3
+
     # drains
     for top in tops:
-        canvas.stack(top["x"], top["high"], 1, 3)
+        canvas.stack_row(top["x"], top["high"], 1, 3, vias)
         canvas.vwire(3, top["x"], top["high"], bar_top, 0.38)
-        canvas.stack(top["x"], top["low"], 1, 4)
+        canvas.stack_row(top["x"], top["low"], 1, 4, vias)
     for bottom in bottoms:
-        canvas.stack(bottom["x"], bottom["low"], 1, 3)
+        canvas.stack_row(bottom["x"], bottom["low"], 1, 3, vias)
         canvas.vwire(3, bottom["x"], bar_bottom, bottom["low"], 0.38)
-        canvas.stack(bottom["x"], bottom["high"], 1, 4)
+        canvas.stack_row(bottom["x"], bottom["high"], 1, 4, vias)
 
-    # One narrow Metal4 column a stripe, so that no supply metal lies over
-    # one side's drain and not the other's.
+    # One Metal4 column a stripe, so that no supply metal lies over one
+    # side's drain and not the other's.
     for top in tops:
-        canvas.to_rail(vdd_rail, top["x"] - 0.3, top["x"] + 0.3, top["low"] - 0.3, top["low"] + 0.3)
+        canvas.to_rail(vdd_rail, top["x"] - reach, top["x"] + reach, top["low"] - 0.3,
+                       top["low"] + 0.3)
     for bottom in bottoms:
-        canvas.to_rail(vdd_rail, bottom["x"] - 0.3, bottom["x"] + 0.3, bottom["high"] - 0.3,
+        canvas.to_rail(vdd_rail, bottom["x"] - reach, bottom["x"] + reach, bottom["high"] - 0.3,
                        bottom["high"] + 0.3)
     for dummy in (placed[0], placed[-1]):
         canvas.stack(dummy["x"], dummy["low"], 1, 4)
@@ -565,8 +581,10 @@ def draw(gdstk, kit, devices):
     canvas.hwire(5, lower["x1"] - 0.5, strap_x + 0.3, tab_y, 0.6)
     canvas.vwire(5, strap_x, tab_y - 0.3, bar_bottom + 0.3, 0.6)
     canvas.metal(5, strap_x - 0.3, bar_bottom - 0.3, bar_start + 0.2, bar_bottom + 0.3)
-    canvas.stack(bar_start, bar_top, 3, 5)
-    canvas.stack(bar_start, bar_bottom, 3, 5)
+    # Single vias here put about 25 ohm in series with each input gate,
+    # whose thermal noise counts in full, so every level takes a row of four.
+    for bar_y in (bar_top, bar_bottom):
+        canvas.stack_row(bar_start + 0.72, bar_y, 3, 5, 4)
 
     # input bias resistors
     # Each bias resistor lies under its own capacitor, with its gate end
@@ -703,7 +721,7 @@ def draw(gdstk, kit, devices):
         # gate link from the previous stage
         for name, bar_y in (("gate_top", bar_top), ("gate_bottom", bar_bottom)):
             left_x, right_x, bus_y = pair.points[name]
-            link_gate(canvas, junction, bar_y, bus_y, left_x)
+            link_gate(canvas, junction, bar_y, bus_y, left_x, vias=4 if index == 0 else 1)
 
         # tap ring
         ring = tap_ring(canvas, kit, units_left - 1.4, tail_bottom - 1.5, box_right + 0.8,
@@ -767,7 +785,7 @@ def draw(gdstk, kit, devices):
 
     row_one_top = canvas.cell.bounding_box()[1][1]
     row_one_bottom = min(ring[1] for ring in drops.values())
-    canvas.rails["VDD"] = row_one_top + 2.0
+    canvas.rails["VDD"] = row_one_top + 1.0 + VDD_WIDTH / 2
     canvas.rails["VSS"] = row_one_bottom - 1.0 - VSS_WIDTH / 2
 
     # ---------------------------------------------------------------- offset loop
@@ -794,9 +812,17 @@ def draw(gdstk, kit, devices):
     # rails
     right_edge = max(chain_right, loop["right"]) + 3.0
     canvas.rails["VDD2"] = loop["bottom"] - 2.0
+    widths = {"VDD": VDD_WIDTH, "VSS": VSS_WIDTH, "VDD2": 2.0}
     for rail in ("VDD", "VSS", "VDD2"):
-        canvas.hwire(4, 0, right_edge, canvas.rails[rail], VSS_WIDTH if rail == "VSS" else 2.0)
+        canvas.hwire(4, 0, right_edge, canvas.rails[rail], widths[rail])
     canvas.finish_rails()
+
+    # The loads of every cell hang on the VDD rail, whose sag along 400 um
+    # lowered the first stage's output and squeezed the second tail, so the
+    # rail is doubled on Metal5.
+    canvas.hwire(5, 0, right_edge, canvas.rails["VDD"], VDD_WIDTH)
+    for step in (-2.0, -1.0, 0.0, 1.0, 2.0):
+        canvas.via_row(4, 1.4, right_edge - 1.4, canvas.rails["VDD"] + step)
     for x_edge in (0.6, right_edge - 0.6):
         canvas.vwire(5, x_edge, canvas.rails["VDD2"] - 1.0, canvas.rails["VDD"] + 1.0, 1.0)
         for rail in ("VDD", "VDD2"):
