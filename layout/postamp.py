@@ -817,9 +817,8 @@ def draw(gdstk, kit, devices):
         canvas.hwire(4, 0, right_edge, canvas.rails[rail], widths[rail])
     canvas.finish_rails()
 
-    # The loads of every cell hang on the VDD rail, whose sag along 400 um
-    # lowered the first stage's output and squeezed the second tail, so the
-    # rail is doubled on Metal5.
+    # The loads of all six cells hang on the VDD rail, so it is doubled on
+    # Metal5 along its whole length.
     canvas.hwire(5, 0, right_edge, canvas.rails["VDD"], VDD_WIDTH)
     for step in (-2.0, -1.0, 0.0, 1.0, 2.0):
         canvas.via_row(4, 1.4, right_edge - 1.4, canvas.rails["VDD"] + step)
