@@ -712,11 +712,12 @@ agree within 1 fF.
 
 .. figure:: plots/postamp_layout.png
 
-   Layout of the post-amplifier, 414.67 by 177.29 um.
+   Layout of the post-amplifier, 414.67 by 181.29 um.
 
 ``signoff/postamp.toml`` holds the drawn cell: DRC with no violation, an
 LVS match, Magic's extraction, and the largest P-N difference of extracted
-capacitance, 0.597 fF against 1 fF, in the CI run of d1f8c9b. The
+capacitance, 0.85 fF against 1 fF, in ``signoff run signoff/postamp.toml`` on
+the cell of design note 5.26. The
 whole-circuit benches take Magic's netlist with its identical unit
 transistors merged (``layout/reduce.py``). On the first drawn cell the
 merged netlist gave the same gain and bandwidth as Magic's full netlist at

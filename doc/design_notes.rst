@@ -803,8 +803,108 @@ drawing. Those run folders were not kept.
    in the VSS wiring of the mirrors. Each load stripe reaches the VDD rail
    through its own narrow Metal4 column, so a column's resistance is in
    series with one side only. Strengthening the load columns and the
-   input-stage wiring was not tried, and the row stays in
-   ``signoff/pending``.
+   input-stage wiring was not tried at that point. Note 5.26 closes the row.
+
+5.26 Wire resistance on the input gates and the loads
+   Each attempt of this note was run as ``postamp_noise`` of
+   ``signoff/rc/rc.toml`` at ss_hot alone, on Magic's RC netlist of the
+   changed cell (``signoff sim ... --corner ss_hot -j 1``), one at a time.
+
+   The VDD rail was widened first, from 2 to 6 um of Metal4 with a Metal5
+   strap of the same width stitched by five rows of Via4, which raises the
+   cell by 4 um. The figure stayed at 25.72 mV, so the sag along the rail
+   is not the cause, while with every VDD wire resistor of that cell at
+   1 mohm it fell to 23.82 mV. The wire resistors of the VDD net
+   include the single-via stacks at the supply ends of the load stripes,
+   which the rail does not change.
+
+   The ``.noise`` analysis of that cell was then rerun with a summary point,
+   which lists the integrated output noise of every wire resistor. Of the
+   wire resistors' total, about 101 of 119 mV2 came from inp_g and inn_g,
+   and almost all of it from one lumped resistor on each net between the
+   coupling capacitor's plate and the first node of the input gate bus
+   (38 ohm on inp_g and 51 ohm on inn_g). With only those two at 1 mohm the
+   figure fell to 23.64 mV. Their thermal noise adds in full to the input,
+   and the metal on that path comes to about 5 ohm, so most of it lay in
+   the single Via3 and Via4 at the start of the input bars and the single
+   Via2 of each gate link. These rows of four vias now take their place, and
+   the input stage's gate link is 0.38 um wide on Metal2 and Metal3. The
+   lumped resistor fell to 10.7 ohm on inp_g and 22.7 ohm on inn_g, where
+   the difference is the 0.6 um Metal5 strap of the lower plate, which was
+   not widened.
+
+   Both ends of every load stripe then took a row of vias across the
+   stripe (four on the input stage's 2 um stripes, two on the 1 um stripes
+   of the gain cells), since a single-via stack at each end adds its
+   resistance to one side's load. With Metal4 columns as wide as the rows
+   the upper drain of the input stage carried 1.52 fF more than the lower
+   one (s1_n 64.97 against s1_p 63.45 fF), because every column crosses the
+   upper drain bar. The columns are therefore held to 0.86 um, which gave
+   0.85 fF (64.29 against 63.44 fF).
+
+   The following table gives the attempts.
+
+   ===============================================  =============
+   Attempt                                          Noise (mV)
+   ===============================================  =============
+   Cell of note 5.25                                25.65
+   VDD rail 6 um, Metal5 strap                      25.72
+   Via rows on the input gate path                  24.58
+   Via rows on the load ends, columns as the rows   23.25
+   Columns held to 0.86 um (kept)                   23.26
+   ===============================================  =============
+
+   The lower figures come partly from gain. Each single-via stack at a
+   load end added its resistance to that side's load, so the via rows also
+   lower the gain on the RC netlist. From the cell with the wider rail alone
+   to the kept cell the input-referred noise at 100 MHz fell from 3.507 to
+   3.381 nV/rtHz, and the rectifier figure by 9.6%.
+
+   ``make rc`` on the kept cell (751 s of wall time) gives the results in
+   ``signoff/rc/results.md``, which the following table repeats.
+
+   ========================  ================  ===========  ===========
+   Row                       Limit             ss_hot       ss_cold
+   ========================  ================  ===========  ===========
+   ``rc_postamp_gain``       at least 50 dB    50.60        52.21
+   ``rc_postamp_bandwidth``  at least 600 MHz  869.2        788.4
+   ``rc_rectifier_noise``    at most 25 mV     23.26        20.90
+   ========================  ================  ===========  ===========
+
+   The gain with wire resistance fell by 0.52 dB at ss_hot and 0.70 dB at
+   ss_cold against the cell of note 5.25, and holds its limit by 0.6 dB at
+   ss_hot. That run failed only on the pending row of the noise, which it
+   asked to remove, and the row was removed. ``make rc`` was not run again
+   after that.
+
+   The kept cell measures 414.67 by 181.29 um (75,176 um2).
+   ``signoff run signoff/postamp.toml`` passes with DRC, LVS, the missing
+   gate via caught by LVS, a wiring balance of 0.85 fF (inp_g 60.13 against
+   inn_g 59.28 fF, and s1 as above) and a P-N coupling of 1.84 fF. The
+   fault patch now takes the Via2 out of both kinds of gate link.
+   ``make kit`` on the kept cell (63 s) found only the lone-cell density
+   minimums of note 5.23 (AFil.g, M1.j to M5.j, TM2.c, one item each),
+   nothing from the antenna rules, and a match from the kit's LVS.
+
+   The benches of the capacitance-only netlist were run on the kept cell
+   with ``signoff sim signoff/acquisition.toml BENCH --corner C -j 1``. The
+   following table gives them against the cell of note 5.25.
+
+   ===================  =======  ===================  =========  =========
+   Bench                Corner   Figure               Before     Kept cell
+   ===================  =======  ===================  =========  =========
+   ``postamp_ac``       ss_cold  gain (dB)            --         53.10
+   ``postamp_ac``       ss_cold  bandwidth (MHz)      812.7      810.0
+   ``postamp_ac_gate``  ss_cold  bandwidth (MHz)      612.4      610.98
+   ``postamp_step``     ss_cold  overshoot (%)        4.54       4.52
+   ``postamp_step``     ss_hot   overshoot (%)        4.73       4.71
+   ``postamp_noise``    ss_hot   rectifier (mV)       24.53      24.53
+   ===================  =======  ===================  =========  =========
+
+   The nominal gain of the earlier cell at ss_cold was not recorded. The
+   lowest of ten mismatch samples of ``postamp_ac`` at ss_cold gives
+   52.63 dB. The via rows add a little capacitance to the input gates and
+   the loads' drains, which costs 1.4 MHz of gate-once bandwidth.
 
 6. Model, Logic and Flow
 ========================
