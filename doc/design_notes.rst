@@ -818,16 +818,16 @@ drawing. Those run folders were not kept.
    include the single-via stacks at the supply ends of the load stripes,
    which the rail does not change.
 
-   The ``.noise`` analysis of that cell was then rerun with a summary point,
-   which lists the integrated output noise of every wire resistor. Of the
+   The ``.noise`` analysis of that cell was then rerun on a copy of its run
+   folder with a summary point, which lists the integrated output noise of every wire resistor. Of the
    wire resistors' total, about 101 of 119 mV2 came from inp_g and inn_g,
    and almost all of it from one lumped resistor on each net between the
    coupling capacitor's plate and the first node of the input gate bus
    (38 ohm on inp_g and 51 ohm on inn_g). With only those two at 1 mohm the
    figure fell to 23.64 mV. Their thermal noise adds in full to the input,
-   and the metal on that path comes to about 5 ohm, so most of it lay in
+   and the metal on that path is estimated at about 5 ohm, so most of it lay in
    the single Via3 and Via4 at the start of the input bars and the single
-   Via2 of each gate link. These rows of four vias now take their place, and
+   Via2 of each gate link. Rows of four vias now take their place, and
    the input stage's gate link is 0.38 um wide on Metal2 and Metal3. The
    lumped resistor fell to 10.7 ohm on inp_g and 22.7 ohm on inn_g, where
    the difference is the 0.6 um Metal5 strap of the lower plate, which was
