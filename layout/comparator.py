@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
     Canvas, Channel, Kit, NO_FILL_ACTIV, NO_FILL_POLY, Transistor, draw_row, generate, no_fill, place_block, port,
-    read_devices, snap, wire_balance, write_cell)
+    read_devices, snap, wire_balance, wire_coupling, write_cell)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "comparator.spice")
@@ -20,7 +20,9 @@ PCELL_SPEC = os.path.join(OUT_DIR, "comparator_pcells.json")
 PCELL_GDS = os.path.join(OUT_DIR, "comparator_pcells.gds")
 
 PAIRS = [("INP", "INN"), ("left", "right")]
-TRACKS = ["VDD", "IB", "tail", "INP", "INN", "left", "right", "mirror", "stage2", "OUT", "VSS"]
+# An empty track (None) keeps the P and N wires of a pair apart.
+TRACKS = ["VDD", "IB", "tail", None, "INP", None, "INN", None, "left", None, "right", None, "mirror", "stage2",
+          "OUT", "VSS"]
 WIDE = {"VDD": 1.2, "VSS": 1.2}
 GAP = 3.0
 
@@ -51,27 +53,28 @@ def draw(gdstk, kit, devices):
         sub = Canvas(gdstk, "comparator_" + name)
         blocks.append((name, draw_row(sub, kit, name, 0, 0, *args, **kwargs), sub))
 
+    # input pair in its own well on the tail
+    plus, minus = mos(devices, "XMinp"), mos(devices, "XMinn")
+    build("pair", [dummy(plus)] + common_centroid(plus, minus) + [dummy(plus)], "n",
+          gate_order=["INP", "INN"], drain_order=["left", "right"], bus_pitch=3.0, bar_pitch=3.0, pin_pitch=3.0)
+
     # tail mirror, its diode in the middle
     diode, tail = mos(devices, "XMib"), mos(devices, "XMtail")
     half = tail.units // 2
     build("bias", [dummy(tail)] + [tail] * half + [diode] + [tail] * (tail.units - half) + [dummy(tail)],
           "n", drain_order=["tail", "IB"])
 
-    # input pair in its own well on the tail
-    plus, minus = mos(devices, "XMinp"), mos(devices, "XMinn")
-    build("pair", [dummy(plus)] + common_centroid(plus, minus) + [dummy(plus)], "n",
-          gate_order=["INP", "INN"], drain_order=["left", "right"])
-
     # diode and cross-coupled loads, mirrored about the middle
     loads = {name: mos(devices, name) for name in ("XMdl", "XMdr", "XMxl", "XMxr")}
     order = [loads["XMdl"], loads["XMxr"], loads["XMxl"], loads["XMdr"]]
     build("loads", [dummy(loads["XMdl"])] + order + [dummy(loads["XMdl"])], "p",
-          gate_order=["left", "right"], drain_order=["left", "right"])
+          gate_order=["left", "right"], drain_order=["left", "right"], bus_pitch=3.0, bar_pitch=3.0, pin_pitch=3.0)
 
     # second stage, its mirror and the output inverter
     stage_left, stage_right, inverter_n = mos(devices, "XMsl"), mos(devices, "XMsr"), mos(devices, "XMon")
     build("second", [dummy(stage_left), stage_left, stage_right, dummy(stage_left), inverter_n], "p",
-          gate_order=["left", "right", "stage2"], drain_order=["mirror", "stage2", "OUT"])
+          gate_order=["left", "right", "stage2"], drain_order=["mirror", "stage2", "OUT"], bus_pitch=3.0,
+          pin_pitch=3.0)
     mirror, copy, inverter_p = mos(devices, "XMpm"), mos(devices, "XMps"), mos(devices, "XMop")
     build("mirror", [dummy(mirror), mirror, copy, dummy(mirror), inverter_p], "n",
           gate_order=["mirror", "stage2"], drain_order=["mirror", "stage2", "OUT"])
@@ -136,6 +139,8 @@ def main():
 
 if __name__ == "__main__":
     if len(sys.argv) > 1 and sys.argv[1] == "--balance":
-        wire_balance(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"], PAIRS)
+        netlist = sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"]
+        wire_balance(netlist, PAIRS)
+        wire_coupling(netlist, PAIRS)
     else:
         main()

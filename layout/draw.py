@@ -522,7 +522,8 @@ def well_ring(canvas, kit, x0, y0, x1, y1, well):
     return (left, bottom, right, top), t
 
 
-def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=None, drain_order=None):
+def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=None, drain_order=None,
+             bus_pitch=BUS_PITCH, bar_pitch=BAR_PITCH, pin_pitch=PIN_PITCH):
     """One row of units, gates up: gate buses on Metal2, drain bars on Metal4.
 
     slots holds Transistor objects, one per unit, or ("dummy", key). Every
@@ -545,10 +546,10 @@ def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=No
     source = sources.pop()
     gates = gate_order or sorted({device.gate for device in devices})
     drains = drain_order or sorted({device.drain for device in devices})
-    gate_y = {net: top + 1.2 + BUS_PITCH * k for k, net in enumerate(gates)}
-    bar_base = top + 1.2 + BUS_PITCH * len(gates) + 0.3
-    drain_y = {net: bar_base + BAR_PITCH * k for k, net in enumerate(drains)}
-    ceiling = bar_base + BAR_PITCH * (len(drains) - 1) + 0.25
+    gate_y = {net: top + 1.2 + bus_pitch * k for k, net in enumerate(gates)}
+    bar_base = top + 1.2 + bus_pitch * (len(gates) - 1) + max(bus_pitch, BUS_PITCH) + 0.3
+    drain_y = {net: bar_base + bar_pitch * k for k, net in enumerate(drains)}
+    ceiling = bar_base + bar_pitch * (len(drains) - 1) + 0.25
 
     spans = {}
     middles = []
@@ -586,7 +587,7 @@ def draw_row(canvas, kit, name, x, top, slots, well, exit="right", gate_order=No
 
     # pins beside the ring
     nets = [("gate", net) for net in gates] + [("drain", net) for net in drains] + [("source", source)]
-    step = PIN_PITCH if exit == "right" else -PIN_PITCH
+    step = pin_pitch if exit == "right" else -pin_pitch
     start = ring[2] + 1.2 if exit == "right" else ring[0] - 1.2
     for k, (role, net) in enumerate(nets):
         px = snap(start + step * k)
@@ -722,7 +723,8 @@ class Channel:
         self.track = {}
         y = y0
         for side, order in (("lower", lower), ("upper", upper)):
-            for net in order:
+            for index, net in enumerate(order):
+                net = ("space", index) if net is None else net
                 half = self.widths.get(net, 0.4) / 2
                 y += half
                 self.track[(net, side)] = snap(y + 0.5)
@@ -730,7 +732,7 @@ class Channel:
             y += 0.6
         self.y1 = y + 1.0
 
-    def route(self, canvas, pins, pairs=(), stubs=None, bridge_x=-2.0):
+    def route(self, canvas, pins, pairs=(), stubs=None, bridge_x=-2.0, bridges=None):
         by_track = {}
         for net, x, y, level in pins:
             side = "lower" if y < self.y0 else "upper"
@@ -760,12 +762,15 @@ class Channel:
             x = snap(bridge_x - 1.2 * k)
             low, high = self.track[(net, "lower")], self.track[(net, "upper")]
             width = min(0.6, self.widths.get(net, 0.3))
+            if bridges and net in bridges:
+                x = self.free_x(drops, net, bridges[net], low, high, width)
             canvas.vwire(3, x, low - 0.2, high + 0.2, width)
             canvas.stack(x, low, 3, 4)
             canvas.stack(x, high, 3, 4)
             drops.append((net, x, low, high, width))
             for side in ("lower", "upper"):
                 spans[(net, side)][0] = min(spans[(net, side)][0], x)
+                spans[(net, side)][1] = max(spans[(net, side)][1], x)
             self.bridges[net] = x
         for index, (net, x, y0, y1, width) in enumerate(drops):
             for other, ox, oy0, oy1, owidth in drops[index + 1:]:
@@ -790,6 +795,18 @@ class Channel:
             canvas.hwire(4, a - 0.4, b + 0.4, self.track[(net, side)], self.widths.get(net, 0.4))
         self.spans = spans
         return spans
+
+    @staticmethod
+    def free_x(drops, net, target, y0, y1, width):
+        """Nearest x to target where a drop of net from y0 to y1 meets no other drop."""
+        for step in range(400):
+            for x in (target + 0.2 * step, target - 0.2 * step):
+                x = snap(x)
+                if all(other == net or abs(ox - x) >= (width + owidth) / 2 + 0.45
+                       or oy0 >= y1 + 0.5 or y0 >= oy1 + 0.5
+                       for other, ox, oy0, oy1, owidth in drops):
+                    return x
+        raise ValueError("no room for the bridge of %s near x %.2f" % (net, target))
 
 
 # =============================================================================

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from layout.draw import (  # noqa: E402
     Canvas, Channel, Kit, MIM_MAX_AREA, Transistor, cmim_key, draw_bank, draw_mim, draw_row,
     generate, NO_FILL_ACTIV, NO_FILL_POLY, no_fill, param, place_block, port, read_devices, snap, um,
-    wire_balance, write_cell)
+    wire_balance, wire_coupling, write_cell)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "rssi.spice")
@@ -23,12 +23,18 @@ PCELL_GDS = os.path.join(OUT_DIR, "rssi_pcells.gds")
 PAIRS = [("INP", "INN"), ("folp", "foln"), ("bufp", "bufn"), ("lpfap", "lpfan"), ("lpfp", "lpfn")]
 
 # Bottom to top, the tracks of the lower blocks and then those of the upper.
-LOWER = ["VDD", "IB", "nbias", "top", "bot", "mid", "ENV", "ENVREF", "lpfp", "lpfn", "bufp", "bufn",
-         "folp", "foln", "VSS"]
-UPPER = ["VSS", "folp", "foln", "bufp", "bufn", "lpfp", "lpfn", "ENV", "ENVREF", "mid", "lpfap",
-         "lpfan", "INP", "INN"]
+# An empty track (None) keeps the P and N wires of a pair apart.
+LOWER = ["VDD", "IB", "nbias", "top", "bot", "mid", "ENVREF", "ENV", None, None, "lpfp", None, None, "lpfn",
+         None, None, "bufp", None, None, "bufn", None, None, "folp", None, None, "foln", None, "VSS"]
+UPPER = ["VSS", None, "folp", None, None, "foln", None, None, "bufp", None, None, "bufn", None, None, "lpfp",
+         None, None, "lpfn", None, None, "mid", "ENV", None, "lpfap", None, None, "lpfan", None, "ENVREF", None,
+         "INP", None, None, "INN"]
 WIDE = {"VDD": 2.0, "VSS": 2.0}
 GAP = 3.0
+
+# Wider gaps after the first plate of a pair, so that the bottom plates of the
+# P and N capacitors couple less.
+SPREAD = {"XCbp": 6.0}
 
 
 # =============================================================================
@@ -57,32 +63,31 @@ def dummy(transistor):
 
 
 def rectifier_slots(devices):
-    """Signal pair, replica copies and threshold diode in one interleaved row."""
-    signal_p, signal_n = mos(devices, "XMsp"), mos(devices, "XMsn")
+    """Replica copies and threshold diode in one interleaved row."""
     replica_p = [mos(devices, "XMrp%d" % k) for k in range(1, 5)]
     replica_n = [mos(devices, "XMrn%d" % k) for k in range(1, 5)]
     diode = mos(devices, "XMcd")
-    for device in [signal_n, diode] + replica_p + replica_n:
-        if device.key != signal_p.key:
+    for device in [diode] + replica_p + replica_n:
+        if device.key != diode.key:
             raise ValueError("%s is not drawn from the rectifier unit" % device.name)
-    pool = {"sp": [signal_p] * signal_p.units, "sn": [signal_n] * signal_n.units,
-            "rp": [d for d in replica_p for _ in range(d.units)],
+    pool = {"rp": [d for d in replica_p for _ in range(d.units)],
             "rn": [d for d in replica_n for _ in range(d.units)], "cd": [diode] * diode.units}
-    half = ["cd", "rp", "rn", "cd", "rp", "rn", "cd", "rp", "rn", "cd", "rp", "rn", "cd", "sp", "sn"]
+    half = ["cd", "rp", "rn"] * 4 + ["cd"]
     order = half + half[::-1]
     slots = [pool[tag].pop() for tag in order]
     if any(pool.values()):
         raise ValueError("rectifier units left over: %s" % {k: len(v) for k, v in pool.items() if v})
-    return [dummy(signal_p)] + slots + [dummy(signal_p)]
+    return [dummy(diode)] + slots + [dummy(diode)]
 
 
-def bias_slots(devices):
-    """Follower sources about the IB diode, which sits among its outputs."""
-    diode, copy = mos(devices, "XMib"), mos(devices, "XMnf")
-    source_p, source_n = mos(devices, "XMfsp", 3), mos(devices, "XMfsn", 3)
-    pattern = [source_p, source_n, source_p, source_n, source_p, copy, diode,
-               source_n, source_p, source_n, source_p, source_n]
-    return [dummy(source_p)] + pattern + [dummy(source_p)]
+def signal_slots(devices):
+    """Signal pair in common centroid, drawn from the rectifier unit."""
+    signal_p, signal_n = mos(devices, "XMsp"), mos(devices, "XMsn")
+    if signal_n.key != signal_p.key or mos(devices, "XMcd").key != signal_p.key:
+        raise ValueError("the signal pair is not drawn from the rectifier unit")
+    if signal_p.units != 2 or signal_n.units != 2:
+        raise ValueError("the signal pair needs two units a side")
+    return [dummy(signal_p), signal_p, signal_n, signal_n, signal_p, dummy(signal_p)]
 
 
 def draw(gdstk, kit, devices):
@@ -94,44 +99,51 @@ def draw(gdstk, kit, devices):
         blocks[name] = (function(sub, kit, name, *args, **kwargs), sub)
         return blocks[name][0]
 
-    # lower tier, pins up
+    # lower tier, pins up, the P side mirrored onto the N side
     follower_p, follower_n = mos(devices, "XMfp"), mos(devices, "XMfn")
+    source_p, source_n = mos(devices, "XMfsp", 3), mos(devices, "XMfsn", 3)
+    build("sources_p", draw_row, 0, 0, [dummy(source_p)] + [source_p] * source_p.units + [dummy(source_p)],
+          "n")
     build("follower_p", draw_row, 0, 0, [dummy(follower_p)] + [follower_p] * follower_p.units
           + [dummy(follower_p)], "n")
     build("follower_n", draw_row, 0, 0, [dummy(follower_n)] + [follower_n] * follower_n.units
-          + [dummy(follower_n)], "n")
-    build("sources", draw_row, 0, 0, bias_slots(devices), "n", drain_order=["bufp", "bufn", "nbias", "IB"])
-    sink, copy = mos(devices, "XMnd", 1), mos(devices, "XMth", 1)
-    build("sinks", draw_row, 0, 0, [dummy(sink), sink, copy, sink, dummy(sink)], "p")
-    build("threshold", draw_bank, 0, 0, [resistor(devices, "XRthp", 1), resistor(devices, "XRthn", 1)])
+          + [dummy(follower_n)], "n", exit="left")
+    build("sources_n", draw_row, 0, 0, [dummy(source_n)] + [source_n] * source_n.units + [dummy(source_n)],
+          "n", exit="left")
+    diode, copy = mos(devices, "XMib"), mos(devices, "XMnf")
+    build("mirror", draw_row, 0, 0, [dummy(diode), copy, diode, dummy(diode)], "n",
+          drain_order=["nbias", "IB"])
+    build("signal", draw_row, 0, 0, signal_slots(devices), "n", gate_order=["lpfp", "lpfn"],
+          drain_order=["ENV"], bus_pitch=3.0, pin_pitch=3.0)
     build("rectifiers", draw_row, 0, 0, rectifier_slots(devices), "n",
-          gate_order=["lpfp", "lpfn", "top", "bot"], drain_order=["ENV", "ENVREF", "top"])
+          gate_order=["top", "bot"], drain_order=["ENVREF", "top"])
+    sink, threshold_copy = mos(devices, "XMnd", 1), mos(devices, "XMth", 1)
+    build("sinks", draw_row, 0, 0, [dummy(sink), sink, threshold_copy, sink, dummy(sink)], "p")
+    build("threshold", draw_bank, 0, 0, [resistor(devices, "XRthp", 1), resistor(devices, "XRthn", 1)])
     for name in ("XCls", "XClr"):
         key, side, nets = mim(devices, name)
         build(name, draw_mim, key, side, 0, 0, nets, "up")
 
     # upper tier, pins down
-    for name in ("XCcp", "XCcn"):
+    for name, offset in (("XCcp", None), ("XCcn", None), ("XCbp", None), ("XCbn", None)):
         key, side, nets = mim(devices, name)
         build(name, draw_mim, key, side, 0, 0, nets, "down")
     build("bias_resistors", draw_bank, 0, 0,
           [resistor(devices, "XRgp", 10), resistor(devices, "XRgn", 10)], "down")
-    for name in ("XCbp", "XCbn"):
-        key, side, nets = mim(devices, name)
-        build(name, draw_mim, key, side, 0, 0, nets, "down")
-    build("lowpass", draw_bank, 0, 0,
-          [resistor(devices, "XR2p", 1), resistor(devices, "XR2n", 1)], "down")
+    build("lowpass_p", draw_bank, 0, 0, [resistor(devices, "XR2p", 1)], "down")
+    build("lowpass_n", draw_bank, 0, 0, [resistor(devices, "XR2n", 1)], "down")
     build("return", draw_bank, 0, 0,
           [resistor(devices, "XRbp", 6), resistor(devices, "XRbn", 6)], "down")
     loads = [resistor(devices, name, 10) for name in ("XRlr1", "XRlr2", "XRls", "XRlr3", "XRlr4")]
     build("loads", draw_bank, 0, 0, loads, "down")
 
-    lower = ["follower_p", "follower_n", "sources", "sinks", "threshold", "rectifiers", "XCls", "XClr"]
-    upper = ["XCcp", "XCcn", "bias_resistors", "XCbp", "XCbn", "lowpass", "return", "loads"]
+    lower = ["sources_p", "follower_p", "follower_n", "sources_n", "mirror", "signal", "rectifiers", "sinks",
+             "threshold", "XCls", "XClr"]
+    upper = ["XCcp", "XCcn", "bias_resistors", "XCbp", "XCbn", "lowpass_p", "lowpass_n", "return", "loads"]
     channel = Channel(0.0, LOWER, UPPER, WIDE)
 
     pins = []
-    boxes = []
+    boxes = {}
     x = 0.0
     for name in lower:
         block, sub = blocks[name]
@@ -139,7 +151,7 @@ def draw(gdstk, kit, devices):
         dy = snap(-1.0 - block.box[3])
         placed, box = place_block(canvas, block, sub, dx, dy)
         pins += placed
-        boxes.append((name, box))
+        boxes[name] = box
         x = box[2] + GAP
     lower_right = x
     x = 0.0
@@ -149,15 +161,18 @@ def draw(gdstk, kit, devices):
         dy = snap(channel.y1 + 1.0 - block.box[1])
         placed, box = place_block(canvas, block, sub, dx, dy)
         pins += placed
-        boxes.append((name, box))
-        x = box[2] + GAP
+        boxes[name] = box
+        x = box[2] + GAP + SPREAD.get(name, 0.0)
     right = max(lower_right, x)
 
-    # channel
-    spans = channel.route(canvas, pins, PAIRS, stubs={"VDD": (0, right), "VSS": (0, right),
-                                                      "INP": (-2.0, 0), "INN": (-2.0, 0),
-                                                      "ENV": (0, right), "ENVREF": (0, right),
-                                                      "IB": (0, right)})
+    # channel, the bridges of a pair on either side of its lower pins
+    bridges = {}
+    for plus, minus in (("folp", "foln"), ("bufp", "bufn"), ("lpfp", "lpfn")):
+        bridges[plus] = min(px for name, px, py, _ in pins if name == plus and py < 0) - 2.0
+        bridges[minus] = max(px for name, px, py, _ in pins if name == minus and py < 0) + 2.0
+    spans = channel.route(canvas, pins, PAIRS, bridges=bridges,
+                          stubs={"VDD": (0, right), "VSS": (0, right), "INP": (-2.0, 0), "INN": (-2.0, 0),
+                                 "ENV": (0, right), "ENVREF": (0, right), "IB": (0, right)})
     for net in ("INP", "INN"):
         port(canvas, net, 4, spans[(net, "upper")][0], channel.track[(net, "upper")])
     for net in ("ENV", "ENVREF", "IB", "VDD", "VSS"):
@@ -167,7 +182,7 @@ def draw(gdstk, kit, devices):
     # by block, so that no merged shape passes the 400 um of GFil.i
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     no_fill(canvas, x0, y0, x1, y1)
-    for _, box in boxes:
+    for box in boxes.values():
         no_fill(canvas, *box, layers=[NO_FILL_POLY, NO_FILL_ACTIV])
     return canvas
 
@@ -208,6 +223,8 @@ def main():
 
 if __name__ == "__main__":
     if len(sys.argv) > 1 and sys.argv[1] == "--balance":
-        wire_balance(sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"], PAIRS)
+        netlist = sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"]
+        wire_balance(netlist, PAIRS)
+        wire_coupling(netlist, PAIRS)
     else:
         main()
