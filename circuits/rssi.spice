@@ -39,8 +39,8 @@ XMfsn   bufn   IB     VDD  VDD  sg13_lv_pmos w=120u l=2u    ng=15 as=24p    ad=2
 * the 600 MHz trip and the rectifier-input noise where they were.
 XCbp    bufp   lpfap  cap_cmim w=51.6u l=51.6u                                                         ; 4 pF against the 44 um2 rectifier gate
 XCbn    bufn   lpfan  cap_cmim w=51.6u l=51.6u
-XR2p    lpfap  lpfp   VSS  rppd w=2u   l=4.8u                                                          ; 0.65 kohm
-XR2n    lpfan  lpfn   VSS  rppd w=2u   l=4.8u
+XR2p    lpfap  lpfp   VSS  rppd w=2u   l=4.62u                                                         ; 0.626 kohm, holds the corner with the 21 fF wired on lpfp
+XR2n    lpfan  lpfn   VSS  rppd w=2u   l=4.62u
 XRbp    lpfp   mid    VSS  rppd w=0.5u l=192u                                                          ; 100 kohm, bias from mid
 XRbn    lpfn   mid    VSS  rppd w=0.5u l=192u
 
