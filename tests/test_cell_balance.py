@@ -62,3 +62,12 @@ def test_missing_net_fails(tmp_path, cell):
 def test_garbled_capacitor_fails(tmp_path):
     path = netlist(tmp_path / "a.spice", "comparator", ["Cx left VSS 1e-15 2"])
     assert figures("comparator", path)[0] != 0
+
+
+@pytest.mark.parametrize("cell,line", [("rssi", "Cx bufp bufn 1.2f"), ("rssi", "Cx lpfn lpfp 2.5f"),
+                                       ("comparator", "Cx right left 3f")])
+def test_coupling_is_printed_beside_the_balance(tmp_path, cell, line):
+    code, values = figures(cell, netlist(tmp_path / "a.spice", cell, [line]))
+    assert code == 0
+    assert values["pn_coupling_ff"] == pytest.approx(float(line.split()[-1][:-1]), rel=1e-3)
+    assert values["pn_mismatch_ff"] == pytest.approx(0.0, abs=1e-3)
