@@ -714,7 +714,8 @@ class Channel:
     Pins below the channel reach tracks in its lower half and pins above it
     tracks in its upper half, so drops from the two sides never meet. A net
     with pins on both sides has a track in each half, joined by a bridge
-    left of the blocks.
+    left of the blocks, or beside its lower pins where route is given a
+    place for it. A None in either order is an empty track.
     """
 
     def __init__(self, y0, lower, upper, widths=None):

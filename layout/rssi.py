@@ -32,8 +32,8 @@ UPPER = ["VSS", None, "folp", None, None, "foln", None, None, "bufp", None, None
 WIDE = {"VDD": 2.0, "VSS": 2.0}
 GAP = 3.0
 
-# Wider gaps after the first plate of a pair, so that the bottom plates of the
-# P and N capacitors couple less.
+# Extra room after XCbp, because the facing plates of XCbp and XCbn couple
+# bufp to bufn and lpfap to lpfan.
 SPREAD = {"XCbp": 6.0}
 
 
@@ -125,7 +125,7 @@ def draw(gdstk, kit, devices):
         build(name, draw_mim, key, side, 0, 0, nets, "up")
 
     # upper tier, pins down
-    for name, offset in (("XCcp", None), ("XCcn", None), ("XCbp", None), ("XCbn", None)):
+    for name in ("XCcp", "XCcn", "XCbp", "XCbn"):
         key, side, nets = mim(devices, name)
         build(name, draw_mim, key, side, 0, 0, nets, "down")
     build("bias_resistors", draw_bank, 0, 0,
