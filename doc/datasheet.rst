@@ -732,53 +732,114 @@ schematics, and placed side by side at the post-amplifier's output with the
 comparator at the RSSI's right edge. Each cell is a row of device blocks
 below one horizontal routing channel, and the RSSI has a second row of
 capacitors and resistors above it. Every net runs in the channel on a
-Metal4 track of its own, with Metal3 drops to the blocks, so the P and N
-tracks of each differential node are drawn to the same length.
+Metal4 track of its own, with Metal3 drops to the blocks. The P and N
+tracks of each differential node are drawn to the same length on the same
+layers, with one or two empty tracks between them, and a net with pins on
+both sides of the channel is bridged beside its lower pins.
 
-In the RSSI the input coupling capacitors and the input bias resistors lie
-at the left end, above the two followers, and the envelope filter
-capacitors at the right end, beside the comparator. The signal rectifiers,
-the four replica copies and the threshold diode are one row of 30 units
-between dummies, mirrored about its middle, so that the replica and the
-diode track the signal pair. The load resistors of the signal and replica
-rectifiers are one bank of 50 stripes, the signal load in the middle. The
-I_TH sinks lie in one row with the diode's two units about the output unit,
-and the two R_TH halves lie side by side between dummies. The comparator's
-input pair is a common-centroid row of eight units in its own n-well on
-the tail, and the tail mirror has its diode in the middle of the tail
-units. Every transistor row sits in its own substrate-tap or n-well ring,
-tied to the row's source bar.
+The RSSI follows its signal path from left to right. The two followers lie
+below the input coupling capacitors and the input bias resistors, each
+with its own row of current sources beside it, the N side mirroring the
+P side. The second coupling capacitors lie above the followers' right
+side, and the two low-pass resistors and the bias returns above the
+signal rectifier pair, which is a common-centroid row of its own. The
+replica rectifiers and the threshold diode are one interleaved row of 26
+units between dummies, mirrored about its middle. The load resistors of
+the signal and replica rectifiers are one bank of 50 stripes, the signal
+load in the middle, and the envelope filter capacitors lie at the right
+end, beside the comparator. The comparator's input pair is a
+common-centroid row of eight units in its own n-well on the tail, placed
+first at the input ports, and the tail mirror has its diode in the middle
+of the tail units. Every transistor row sits in its own substrate-tap or
+n-well ring, tied to the row's source bar.
 
 .. figure:: plots/rssi_layout.png
 
-   Layout of the RSSI, 439.96 by 112.37 um.
+   Layout of the RSSI, 502.55 by 143.37 um.
 
 .. figure:: plots/comparator_layout.png
 
-   Layout of the comparator, 163.79 by 29.11 um.
+   Layout of the comparator, 188.99 by 40.13 um.
 
 ``signoff/rssi.toml`` and ``signoff/comparator.toml`` hold the two cells:
 DRC, LVS, Magic's extraction and the largest P-N difference of extracted
-capacitance. The table below gives that difference.
+capacitance, which must stay within 1 fF. The table below gives that
+difference, the wiring on the signal nodes and the largest capacitance
+between the P and N nodes of one pair, from the final sign-off runs
+(``build/final/signoff_rssi`` and ``build/final/signoff_comparator``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 50 30
+   :widths: 16 44 14 12 14
 
    * - Cell
      - P-N pairs
      - Largest difference
+     - Wiring
+     - Largest coupling
    * - rssi
      - INP/INN, folp/foln, bufp/bufn, lpfap/lpfan, lpfp/lpfn
-     - 0.091 fF
+     - 0.773 fF
+     - 283.54 fF
+     - 1.58 fF
    * - comparator
      - INP/INN, left/right
-     - 0.013 fF
+     - 0.887 fF
+     - 100.19 fF
+     - 10.40 fF
 
-The metal and GatPoly no-fill shapes cover both cells and the Activ no-fill
-shape covers the MIM capacitors only, because Magic's extraction drops the
-transistors and resistors under it. Chip-level fill must keep Activ fill
-off the transistors and resistors of these cells by its own rules.
+The coupling target is 2 fF. The comparator's INP-INN (2.52 fF) and
+left-right (10.40 fF) pairs exceed it, and the item is open in
+``signoff/pending``.
+
+The low-pass resistor R2 is 0.626 kohm in place of the 0.65 kohm of the
+first drawing, because the rectifier gates carry 21 to 22 fF of wiring.
+With both cells extracted and merged, ``trip`` over ten mismatch samples
+(``signoff sim signoff/acquisition.toml trip --corner C --samples 10 -j 2``
+into ``build/final/trip_C``) gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 12 28 16
+
+   * - Corner
+     - Trip (mVpp)
+     - Sigma
+     - Trip at 600 MHz (mVpp)
+     - Sigma
+   * - tt
+     - 185.90 to 202.21
+     - 5.37
+     - 244.13 to 267.25
+     - 7.82
+   * - ss_hot
+     - 182.97 to 205.45
+     - 7.28
+     - 244.59 to 279.34
+     - 11.4
+   * - ss_cold
+     - 179.93 to 195.04
+     - 4.61
+     - 239.60 to 261.30
+     - 6.78
+   * - ff_cold
+     - 192.42 to 208.12
+     - 4.82
+     - 249.24 to 271.29
+     - 6.81
+
+The follower outputs carry about 87 fF of wiring and bottom plate against
+the 5 fF of the schematic, which raises the trips by about 7 mVpp and the
+600 MHz trip by about 19 mVpp over the first drawing. This stays open in
+``signoff/pending``.
+
+The cell that sign-off checks carries no no-fill shapes, because Magic's
+rules read them as obstructions and then extract about half the wiring
+capacitance. ``build/layout/CELL_nofill.gds`` holds the same cell for the
+chip, with Activ and GatPoly no-fill over every block and metal no-fill
+over the whole cell. The kit's full DRC deck with density and antenna
+rules finds no violation on either copy other than the nine global
+minimum-density rules, which the chip's fill must meet.
 
 11. Sweep Logic
 ===============
@@ -905,7 +966,7 @@ attempts recorded in the design notes.
      - 36 s at tt and 60 s at ff_cold a sample, two runs at once, and 91 s and 102 s with the RSSI and comparator extracted
      - 40 s a sample
    * - kit's KLayout LVS of the RSSI and comparator
-     - no match (bulk terminals on nets of their own, shorted dummies kept)
+     - no match on the rewired cells (bulk terminals on nets of their own, shorted dummies kept)
      - a match, as Magic and netgen give
    * - extracted bandwidth at ss_cold
      - 618.8 MHz

@@ -960,7 +960,10 @@ Figures in this section come from ``signoff run signoff/rssi.toml`` and
 ``signoff run signoff/comparator.toml`` (DRC, LVS, extraction and the wiring
 balance), from the kit's own DRC and LVS decks, and from ``signoff sim``
 runs of the benches named in each note on the merged extracted netlists of
-both cells, run while drawing. Those run folders were not kept.
+both cells. Notes 7.1 to 7.10 were run on the first drawing, whose checked
+cell still held the no-fill shapes, and their run folders were not kept.
+Note 7.11 shows that their capacitance figures are about half the true
+ones. Notes 7.11 to 7.14 name their run folders under ``build``.
 
 7.1 No-fill shapes and Magic's extraction
    With the kit's no-fill shapes of every layer over the whole RSSI, Magic
@@ -968,11 +971,12 @@ both cells, run while drawing. Those run folders were not kept.
    11 and 139 nets against 19. Magic reads Activ:nofill (1/23) as an
    obstruction that takes the place of the diffusion and the poly resistor
    body under it, so those devices vanish from its netlist. With the metal
-   and GatPoly no-fill shapes alone, LVS matched. Activ:nofill now covers
-   the MIM capacitors only, and the datasheet tells the integrator. One
+   and GatPoly no-fill shapes alone, LVS matched, but the capacitance was
+   still short (note 7.11). The checked cell now carries no no-fill shape,
+   and the copy for the chip carries every layer's (note 7.11). One
    GatPoly:nofill shape over the whole 440 um cell broke GFil.i, which
-   allows no merged no-fill shape wider than 400 um, so that layer is drawn
-   block by block.
+   allows no merged no-fill shape wider than 400 um, so the Activ and
+   GatPoly no-fill shapes are drawn block by block.
 
 7.2 pSD space between PMOS units
    PMOS units 0.6 um apart leave 0.24 um between their pSD, and DRC found 50
@@ -1034,8 +1038,9 @@ both cells, run while drawing. Those run folders were not kept.
    given, and the finding stays in ``signoff/pending``. Magic and netgen in
    ``signoff/rssi.toml`` and ``signoff/comparator.toml`` match both cells.
 
-7.8 Wiring of the drawn cells
-   Every net runs in one channel, so the rectifier gates and the follower
+7.8 Wiring of the first drawing
+   These figures are from the short extraction of note 7.11. Every net
+   runs in one channel, so the rectifier gates and the follower
    outputs carry their own track. The extracted wiring is 8.7 fF on each
    rectifier gate (lpfp, lpfn) against the 5 fF estimate, 3.9 fF on each
    follower output, 6.1 fF on each follower gate and 22.2 to 22.3 fF on
@@ -1045,8 +1050,10 @@ both cells, run while drawing. Those run folders were not kept.
    each against the 3 fF estimate. At tt the trip moved by 1 to 2 mVpp
    (note 7.5).
 
-7.9 Benches on the extracted cells
-   With both cells extracted and merged, ``trip`` over ten samples gave the
+7.9 Benches on the first drawing
+   These figures are from the short extraction of note 7.11, and note 7.14
+   replaces them. With both cells extracted and merged, ``trip`` over ten
+   samples gave the
    trip and its sigma below, all inside the 150 to 220 mVpp window, with
    the 600 MHz trip under 300 mVpp and every sigma inside the 10 mVpp
    budget.
@@ -1095,3 +1102,145 @@ both cells, run while drawing. Those run folders were not kept.
    holds, with less margin. Shorter and wider low-pass
    and follower routes were not tried, and ss_hot was not run on the RC
    netlists.
+
+7.11 No-fill shapes and the extracted capacitance
+   With the metal and GatPoly no-fill shapes left in the checked cell,
+   Magic's IHP rules read datatype 23 as obstruction types and extracted
+   about half the wiring capacitance. On the RSSI, Magic wrote 1033 fF in
+   440 capacitor lines with the no-fill shapes and 1960 fF in 701 lines
+   without them. Every figure of notes 7.8 and 7.9 (0.091 fF of P-N
+   difference, 82.5 fF of wiring on the RSSI's signal nodes, the trips)
+   came from that short extraction. The checked cell now carries no no-fill
+   shape, and ``write_cell`` writes the same cell with all of them to
+   ``build/layout/CELL_nofill.gds`` for the chip, as for the post-amplifier.
+
+   On the true extraction the first drawing failed both balance rows. The
+   table below gives its capacitance on each signal node and between the P
+   and N nodes of each pair (``--balance`` on ``build/extracted``).
+
+   ========  =================  =================  ============
+   pair      P (fF)             N (fF)             P to N (fF)
+   ========  =================  =================  ============
+   INP/INN   10.28              10.25              4.25
+   folp      43.62              43.29              12.97
+   bufp      119.62             125.57             50.73
+   lpfap     43.84              38.94              3.14
+   lpfp      154.43             144.53             71.56
+   cmp INP   25.18              22.26              11.58
+   left      41.01              41.93              20.06
+   ========  =================  =================  ============
+
+   The RSSI's largest difference was 9.895 fF with 734.38 fF on its ten
+   signal nodes, and the comparator's 2.915 fF with 130.38 fF, against the
+   1 fF row. The schematic had been sized for 5 fF on lpfp, lpfn, bufp and
+   bufn and 3 fF on the comparator's internal nodes. With ten samples of
+   ``trip`` at tt and at ss_hot on these netlists (``build/true/trip_tt``,
+   ``build/true/trip_ss_hot``) the comparator never rose within either
+   ramp of the bench in any sample, so neither trip was measured.
+
+7.12 Signal wiring on the true extraction
+   The loads of note 7.11 came from the channel. Every net with pins above
+   and below it was bridged at the cell's left edge, so lpfp and lpfn ran
+   about 400 um below and 230 um above the bridge on adjacent tracks
+   0.9 um apart, and the drain bars of the interleaved follower sources
+   ran bufp beside bufn along the whole 114 um row. The RSSI was placed
+   again along its signal path:
+
+   * The followers lie below the input coupling capacitors, each with its
+     own row of current sources beside it, P to the left and N mirrored to
+     the right. The sources are no longer interleaved, because their
+     mismatch mostly moves the DC level of bufp and bufn, which the 4 pF
+     capacitors block.
+   * The signal pair is a row of its own (P N N P between dummies) below
+     the low-pass resistors, with its two gate buses and its pins 3 um
+     apart. The replica row keeps the threshold diode and the replica
+     copies interleaved.
+   * The bridge of each pair sits beside its lower pins, P to the left of
+     them and N to the right, in place of the cell's left edge.
+   * One or two empty tracks keep the P and N tracks of every pair apart,
+     and the tracks are ordered so that both wires of a pair have the same
+     neighbour at the same distance (ENV below lpfap, ENVREF above lpfan).
+   * XCbn lies 9 um from XCbp in place of 3 um, because their facing plates
+     gave 1.7 fF of the bufp-bufn coupling and 0.9 fF of lpfap-lpfan.
+   * XR2p and XR2n are banks of their own, between dummies.
+
+   In the comparator the input pair comes first, next to the ports, an
+   empty track lies between INP and INN and between left and right, and
+   the rows of the pair, the loads and the second stage have their buses,
+   bars and pins 3 um apart.
+
+   The table below gives the extracted capacitance of the final cells
+   (``signoff run`` into ``build/final/signoff_rssi`` and
+   ``build/final/signoff_comparator``, both SIGNOFF PASS).
+
+   ========  =================  =================  ============
+   pair      P (fF)             N (fF)             P to N (fF)
+   ========  =================  =================  ============
+   INP/INN   8.24               7.70               1.49
+   folp      25.24              24.49              1.21
+   bufp      48.54              48.40              0.54
+   lpfap     38.75              38.94              0.52
+   lpfp      21.24              22.01              1.58
+   cmp INP   12.25              13.13              2.52
+   left      36.99              37.82              10.40
+   ========  =================  =================  ============
+
+   The RSSI's largest difference is 0.773 fF with 283.54 fF on its signal
+   nodes, and the comparator's 0.887 fF with 100.19 fF. Every RSSI pair
+   couples by less than 2 fF. The comparator's INP-INN coupling of 2.52 fF
+   and left-right coupling of 10.40 fF do not meet the 2 fF target. Two
+   empty tracks in place of one lowered them only to 2.07 and 9.07 fF and
+   moved the INP-INN difference to 1.24 fF, so the left-right coupling
+   lies mostly inside the rows, most likely in the cross-coupled loads,
+   whose gates run beside their own drains. Its cause was not traced
+   further. The RSSI grew from 439.96 by 112.37 um to 502.55 by 143.37 um,
+   mostly from the empty tracks, and the comparator from 163.79 by 29.11 um
+   to 188.99 by 40.13 um.
+
+7.13 Low-pass for the drawn wiring
+   The rectifier gates carry 21.24 and 22.01 fF of wiring against the 5 fF
+   that the schematic was sized for, about 4% more than the gate behind R2
+   (0.43 pF, estimated from the gate area). R2 was trimmed from 0.65 to 0.626 kohm (l 4.8 to 4.62 um), so
+   that the second pole and the noise bandwidth at the rectifier input stay
+   where they were. The follower outputs carry 48.5 fF, with 38.8 fF more on
+   the bottom plates of the 4 pF capacitors, against 5 fF, which by estimate
+   lowers the first pole (about 476 ohm of follower output) by a fifth. Holding
+   that pole would take about a quarter more follower current, which was
+   not done. Before the trim, seven samples of ``trip`` at tt, from a run
+   that was stopped and whose folder was not kept, gave 186.30 to
+   202.41 mVpp and 245.96 to 269.68 mVpp at 600 MHz, about 7 and 19 mVpp
+   above the first drawing's short extraction, range for range (note 7.9).
+
+7.14 Benches on the rewired cells
+   With both rewired cells extracted and merged, and R2 trimmed (note
+   7.13), ``trip`` over ten samples at each corner gave the figures below
+   (``signoff sim signoff/acquisition.toml trip --corner C --samples 10
+   -j 2 --out build/final/trip_C``). Every trip lies in the 150 to
+   220 mVpp window with its sigma inside 10 mVpp, and every 600 MHz trip
+   under 300 mVpp.
+
+   ========  ===================  =====  ===================  =====
+   corner    trip (mVpp)          sigma  trip at 600 MHz      sigma
+   ========  ===================  =====  ===================  =====
+   tt        185.90 to 202.21     5.37   244.13 to 267.25     7.82
+   ss_hot    182.97 to 205.45     7.28   244.59 to 279.34     11.4
+   ss_cold   179.93 to 195.04     4.61   239.60 to 261.30     6.78
+   ff_cold   192.42 to 208.12     4.82   249.24 to 271.29     6.81
+   ========  ===================  =====  ===================  =====
+
+   NOISE_AND_CPU
+
+   The kit's full DRC deck with density and antenna rules
+   (``run_drc.py --mp=1 --density_thr=1 --antenna`` on
+   ``build/layout/CELL_nofill.gds``, run in ``build/final/kitdrc``) found
+   no antenna, main or maximal violation on either cell. Each cell alone
+   fails the nine global minimum-density rules. On the RSSI, Activ covers
+   4.7% against 35%, GatPoly 3.0% against 15%, Metal1 to Metal5 0.3 to
+   9.6% against 35%, TopMetal1 8.9% and TopMetal2 none against 25%. On the
+   comparator, Activ covers 9.8%, GatPoly 4.0%, Metal1 to Metal5 0 to
+   13.4% and neither top metal any. The kit's LVS (``run_lvs.py`` in
+   ``build/final/kitlvs``) with the plain CDL of ``layout/cdl.py`` does not
+   match either cell, for the causes of note 7.7. The drawn mode of
+   ``layout/cdl.py``, which matches the post-amplifier, puts every body on
+   one substrate net, while these cells also have n-well bodies on VDD,
+   the comparator's tail and the follower outputs, so it was not used.
