@@ -963,7 +963,7 @@ attempts recorded in the design notes.
      - 12.1 CPU-minutes at tt and 21.8 at ss_cold, two runs at once
      - 12 minutes a corner
    * - trip run time
-     - 36 s at tt and 60 s at ff_cold a sample, two runs at once, and 91 s and 102 s with the RSSI and comparator extracted
+     - 36 s at tt and 60 s at ff_cold a sample on the schematics, two runs at once, and 72.3 s at tt run alone with the rewired RSSI and comparator extracted
      - 40 s a sample
    * - kit's KLayout LVS of the RSSI and comparator
      - no match on the rewired cells (bulk terminals on nets of their own, shorted dummies kept)

@@ -1228,7 +1228,14 @@ ones. Notes 7.11 to 7.14 name their run folders under ``build``.
    ff_cold   192.42 to 208.12     4.82   249.24 to 271.29     6.81
    ========  ===================  =====  ===================  =====
 
-   NOISE_AND_CPU
+   ``noise_trip`` at tt (``build/final/noise_trip_tt``) gave an rms ratio
+   of 0.951, no idle rise and a trip of 182.9 mVpp with the seeded noise
+   against 205.2 mVpp without it, and ``postamp_noise`` at ss_hot
+   (``build/final/postamp_noise_ss_hot``) gave 23.01 mV at the rectifier
+   input against 25 mV, up from 22.84 mV on the first drawing. One trip
+   sample at tt took 72.3 s of CPU run alone by ngspice on one thread
+   (``build/final/cpu_tt``), against 60 s on the first drawing's short
+   extraction and the 40 s budget.
 
    The kit's full DRC deck with density and antenna rules
    (``run_drc.py --mp=1 --density_thr=1 --antenna`` on
