@@ -952,7 +952,7 @@ unless the note names another corner. Those run folders were not kept.
    violation, 24.16 ns of setup slack at the slow corner and 0.12 ns of hold
    slack at the fast corner, and the routed netlist left no output unknown
    after reset (``flow`` at tt).
-=======
+
 7. Layout of the RSSI and Comparator
 ====================================
 
