@@ -1067,6 +1067,22 @@ unless the note names another corner. Those run folders were not kept.
    slack at the fast corner, and the routed netlist left no output unknown
    after reset (``flow`` at tt).
 
+6.13 Roll-off of the neutralised chain
+   Once the post-amplifier's neutralisation was sized for the gate-once
+   netlist, its response stayed flat longer and then fell faster. The fit
+   of equal poles left 1.28 dB at its own ten points at tt (best at 19.75
+   poles), over the 1 dB that the fit accepts, so the model bench stopped
+   and none of the model rows was measured. The model now takes a knee
+   parameter, ``sharp``, with the chain's gain falling as
+   (1 + (f/f_p)^(2 sharp))^(-npole/(2 sharp)), which is npole equal poles
+   at 1 and bends more sharply above it. The fit searches sharp over 1 to 3
+   with npole and the pole. On the final cells the fit left 0.34 dB at its
+   own points at tt with 9.1 poles and a sharpness of 1.5 (hand run of the
+   fit on the bench's AC table), and the model bench gave an agreement of
+   0.393 dB and 0.031 dB at 1.8 GHz at tt, and 0.414 dB and 0.341 dB at
+   ss_cold, with every placement stopped by 2.03 us (``signoff sim``,
+   before the CI run).
+
 7. Layout of the RSSI and Comparator
 ====================================
 

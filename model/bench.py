@@ -378,11 +378,12 @@ def parameters_of(blocks):
     idle = blocks["idle"]
     law = fit.law_fit([level["amplitude"] for level in levels], [level["env"] - idle for level in levels])
     replica = float(np.mean([level["replica"] for level in levels])) - idle
-    gain_db, npole, pole_hz, _ = fit.rolloff_fit(fit.FIT_HZ, blocks["fit_levels"])
+    gain_db, npole, pole_hz, _, knee = fit.rolloff_fit(fit.FIT_HZ, blocks["fit_levels"])
     return {
         "gain_db": gain_db,
-        "f3db":    fit.f3db_of(npole, pole_hz),
+        "f3db":    fit.f3db_of(npole, pole_hz, knee),
         "npole":   npole,
+        "sharp":   knee,
         "swing":   blocks["swing"]["large_out"],
         "rssi_fc": corner,
         "trip":    blocks["trips"][low_hz] * fit.lowpass(low_hz, corner),
@@ -458,7 +459,7 @@ def run(folder):
     errors = gain_errors(model_db, blocks["transistor_db"])
     worst_error, worst_point = agreement(errors)
     lines.append(f"post-amplifier {blocks['gain_db']:.6g} dB, -3 dB at {blocks['f3db'] / 1e6:.6g} MHz; "
-                 f"model {parameters['gain_db']:.6g} dB with {parameters['npole']:g} poles, "
+                 f"model {parameters['gain_db']:.6g} dB with {parameters['npole']:g} poles of sharpness {parameters['sharp']:g}, "
                  f"-3 dB at {parameters['f3db'] / 1e6:.6g} MHz")
     lines.append("model less post-amplifier: " + ", ".join(
         f"{errors[point]:+.3f} dB at {POINT_NAMES[point]}" for point in decks.MODEL_GAIN_POINTS)
@@ -484,6 +485,7 @@ def run(folder):
         "gain_error_db":      worst_error,
         "gain_error_1g8_db":  abs(errors["1g8"]),
         "model_npole":        parameters["npole"],
+        "model_sharp":        parameters["sharp"],
         "model_gain_db":      parameters["gain_db"],
         "model_f3db_mhz":     parameters["f3db"] / 1e6,
         "model_swing_mvpp":   parameters["swing"] * 1e3,

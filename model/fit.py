@@ -8,43 +8,48 @@ import re
 import numpy as np
 
 # ---------------------------------------------------------------- roll-off fit
-# The post-amplifier's gain is fitted as npole equal poles at pole_hz, with
-# both taken from these points of its AC sweep. The points at which the model
-# is judged (300 MHz, 500 MHz, 600 MHz and 1.8 GHz) are left out of the fit.
+# The post-amplifier's gain is fitted as npole poles at pole_hz whose knee
+# sharpens with knee (the card's sharp): 1 is npole equal real poles, and a
+# larger value bends the response more sharply, as the neutralised chain does. All three are
+# taken from these points of its AC sweep. The points at which the model is
+# judged (300 MHz, 500 MHz, 600 MHz and 1.8 GHz) are left out of the fit.
 FIT_HZ      = (50e6, 100e6, 200e6, 400e6, 800e6, 1.0e9, 1.25e9, 1.5e9, 2.2e9, 2.7e9)
 NPOLE_GRID  = np.arange(1.0, 20.0 + 1e-9, 0.125)
 POLE_GRID   = np.logspace(math.log10(0.3e9), math.log10(30e9), 401)
+KNEE_GRID   = (1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0)
 WORST_FIT_DB = 1.0
 
-PARAMETERS = ("gain_db", "f3db", "npole", "swing", "rssi_fc", "trip", "law", "tau_env", "hyst", "t_cmp")
+PARAMETERS = ("gain_db", "f3db", "npole", "sharp", "swing", "rssi_fc", "trip", "law", "tau_env", "hyst", "t_cmp")
 
 
-def rolloff_db(frequency, npole, pole_hz):
-    """Level of npole equal poles at pole_hz, in dB, against DC."""
-    return -10 * npole * np.log10(1 + (np.asarray(frequency, dtype=float) / pole_hz) ** 2)
+def rolloff_db(frequency, npole, pole_hz, knee=1.0):
+    """Level of npole poles at pole_hz with a knee of knee, in dB, against DC."""
+    ratio = np.asarray(frequency, dtype=float) / pole_hz
+    return -10 * npole / knee * np.log10(1 + ratio ** (2 * knee))
 
 
-def f3db_of(npole, pole_hz):
-    return pole_hz * math.sqrt(2 ** (1 / npole) - 1)
+def f3db_of(npole, pole_hz, knee=1.0):
+    return pole_hz * (2 ** (knee / npole) - 1) ** (1 / (2 * knee))
 
 
-def search(frequency, level_db, npoles, poles):
-    """(gain_db, npole, pole_hz, worst error) over every pair of the two grids."""
+def search(frequency, level_db, npoles, poles, knees):
+    """(gain_db, npole, pole_hz, worst error, knee) over every point of the three grids."""
     best = None
-    for npole in npoles:
-        residual = level_db[None, :] - rolloff_db(frequency[None, :], npole, poles[:, None])
-        gain = (residual.max(axis=1) + residual.min(axis=1)) / 2
-        worst = (residual.max(axis=1) - residual.min(axis=1)) / 2
-        index = int(np.argmin(worst))
-        if best is None or worst[index] < best[3]:
-            best = (float(gain[index]), float(npole), float(poles[index]), float(worst[index]))
+    for knee in knees:
+        for npole in npoles:
+            residual = level_db[None, :] - rolloff_db(frequency[None, :], npole, poles[:, None], knee)
+            gain = (residual.max(axis=1) + residual.min(axis=1)) / 2
+            worst = (residual.max(axis=1) - residual.min(axis=1)) / 2
+            index = int(np.argmin(worst))
+            if best is None or worst[index] < best[3]:
+                best = (float(gain[index]), float(npole), float(poles[index]), float(worst[index]), float(knee))
     return best
 
 
 def rolloff_fit(frequency, level_db):
-    """gain_db, npole and pole_hz with the least worst error over the points, and that error.
+    """gain_db, npole, pole_hz, the worst error over the points, and knee.
 
-    The grid is searched whole, and the gain of each pole pair is the one that
+    The grids are searched whole, and the gain of each point is the one that
     centres its errors, so the fit takes no starting guess.
     """
     frequency = np.asarray(frequency, dtype=float)
@@ -54,16 +59,16 @@ def rolloff_fit(frequency, level_db):
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(level_db)):
         raise ValueError("the roll-off points must rise in frequency and have finite levels")
 
-    best = search(frequency, level_db, NPOLE_GRID, POLE_GRID)
+    best = search(frequency, level_db, NPOLE_GRID, POLE_GRID, KNEE_GRID)
     for edge, grid in ((best[1], NPOLE_GRID), (best[2], POLE_GRID)):
         if edge in (grid[0], grid[-1]):
             raise ValueError(f"the roll-off fit ends on the edge of its grid ({edge:.4g})")
 
-    # a finer grid around the best point of the coarse one
+    # a finer grid around the best point of the coarse one, at its knee
     step = NPOLE_GRID[1] - NPOLE_GRID[0]
     ratio = POLE_GRID[1] / POLE_GRID[0]
     best = search(frequency, level_db, best[1] + np.linspace(-step, step, 33),
-                  best[2] * ratio ** np.linspace(-1, 1, 65))
+                  best[2] * ratio ** np.linspace(-1, 1, 65), (best[4],))
     if best[3] > WORST_FIT_DB:
         raise ValueError(f"the roll-off fit leaves {best[3]:.3g} dB at its own points, over {WORST_FIT_DB:g} dB")
     return best

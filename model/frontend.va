@@ -18,6 +18,7 @@ module frontend(ifamp, iffreq, cmp, outamp, env, vdd, vss);
   parameter real gain_db   = 52.0   from (0:inf);
   parameter real f3db      = 700e6  from (0:inf);
   parameter real npole     = 6      from [1:inf);
+  parameter real sharp     = 1      from [1:inf);
   parameter real swing     = 1.25   from (0:inf);
   parameter real rssi_fc   = 1.0e9  from (0:inf);
   parameter real trip      = 0.18   from (0:inf);
@@ -35,11 +36,12 @@ module frontend(ifamp, iffreq, cmp, outamp, env, vdd, vss);
 
   analog begin
     // ------------------------------------------------------------ post-amplifier
-    // npole equal poles placed so that the chain is 3 dB down at f3db, and a
-    // tanh limiter that leaves exactly the small-signal gain at low amplitude
-    pole_hz   = f3db / sqrt(pow(2.0, 1.0 / npole) - 1.0);
+    // npole poles whose knee sharpens with sharp (1 for equal real poles),
+    // placed so that the chain is 3 dB down at f3db, and a tanh limiter that
+    // leaves exactly the small-signal gain at low amplitude
+    pole_hz   = f3db / pow(pow(2.0, sharp / npole) - 1.0, 0.5 / sharp);
     freq_hz   = abs(V(iffreq, vss)) * 1e9;
-    gain      = pow(10.0, gain_db / 20.0) / pow(1.0 + pow(freq_hz / pole_hz, 2), npole / 2.0);
+    gain      = pow(10.0, gain_db / 20.0) / pow(1.0 + pow(freq_hz / pole_hz, 2.0 * sharp), npole / (2.0 * sharp));
     amplitude = swing * tanh(gain * max(V(ifamp, vss), 0.0) / swing);
     V(outamp, vss) <+ amplitude;
 

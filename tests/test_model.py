@@ -66,7 +66,7 @@ def test_hysteresis_share_refuses_swapped_or_wide(rise, fall, replica):
 
 # ---------------------------------------------------------------- model card
 
-PARAMETERS = {"gain_db": 52.1, "f3db": 707e6, "npole": 6, "swing": 1.26, "rssi_fc": 1.15e9,
+PARAMETERS = {"gain_db": 52.1, "f3db": 707e6, "npole": 6, "sharp": 1, "swing": 1.26, "rssi_fc": 1.15e9,
               "trip": 0.187, "law": 1.98, "tau_env": 19.4e-9, "hyst": 0.107, "t_cmp": 11.1e-9}
 
 
@@ -121,7 +121,7 @@ FIT_HZ = np.array(fit.FIT_HZ)
 @pytest.mark.parametrize("npole, pole_hz", [(6, 1.6e9), (11, 2.77e9), (3.5, 1.1e9)])
 def test_rolloff_fit_recovers_equal_poles(npole, pole_hz):
     level = 52.0 + fit.rolloff_db(FIT_HZ, npole, pole_hz)
-    gain, found_npole, found_pole, worst = fit.rolloff_fit(FIT_HZ, level)
+    gain, found_npole, found_pole, worst, knee = fit.rolloff_fit(FIT_HZ, level)
     assert gain == pytest.approx(52.0, abs=0.05)
     assert found_npole == pytest.approx(npole, abs=0.13)
     assert found_pole == pytest.approx(pole_hz, rel=0.03)
@@ -132,14 +132,33 @@ def test_rolloff_fit_is_judged_away_from_its_points():
     # a chain of two different pole groups, which equal poles can only approximate
     def chain(frequency):
         return 51.0 + fit.rolloff_db(frequency, 2, 1.2e9) + fit.rolloff_db(frequency, 6, 3.5e9)
-    gain, npole, pole_hz, worst = fit.rolloff_fit(FIT_HZ, chain(FIT_HZ))
+    gain, npole, pole_hz, worst, knee = fit.rolloff_fit(FIT_HZ, chain(FIT_HZ))
     for frequency in (300e6, 500e6, 600e6, 1.8e9):
-        assert gain + fit.rolloff_db(frequency, npole, pole_hz) == pytest.approx(chain(frequency), abs=0.3)
+        assert gain + fit.rolloff_db(frequency, npole, pole_hz, knee) == pytest.approx(chain(frequency), abs=0.3)
 
 
 def test_f3db_of_equal_poles():
     assert fit.f3db_of(1, 1e9) == pytest.approx(1e9)
     assert 20 * math.log10(2) / 2 == pytest.approx(-fit.rolloff_db(fit.f3db_of(6, 2e9), 6, 2e9), abs=1e-9)
+
+
+@pytest.mark.parametrize("knee", [1.5, 2.5])
+def test_f3db_of_a_sharp_knee(knee):
+    assert 20 * math.log10(2) / 2 == pytest.approx(-fit.rolloff_db(fit.f3db_of(9, 2e9, knee), 9, 2e9, knee),
+                                                  abs=1e-9)
+    assert fit.f3db_of(9, 2e9, knee) > fit.f3db_of(9, 2e9)
+
+
+def test_rolloff_fit_recovers_a_sharp_knee():
+    # a flatter chain than equal poles can follow
+    level = 51.8 + fit.rolloff_db(FIT_HZ, 9, 1.9e9, 1.5)
+    equal = fit.search(FIT_HZ, level, fit.NPOLE_GRID, fit.POLE_GRID, (1.0,))
+    assert equal[3] > 0.3
+    gain, npole, pole_hz, worst, knee = fit.rolloff_fit(FIT_HZ, level)
+    assert knee == 1.5
+    assert npole == pytest.approx(9, abs=0.13)
+    assert pole_hz == pytest.approx(1.9e9, rel=0.03)
+    assert worst < 0.05
 
 
 def test_rolloff_fit_refuses_bad_points():
