@@ -1381,3 +1381,15 @@ ones. Notes 7.11 to 7.14 name their run folders under ``build``.
    ``layout/cdl.py``, which matches the post-amplifier, puts every body on
    one substrate net, while these cells also have n-well bodies on VDD,
    the comparator's tail and the follower outputs, so it was not used.
+
+7.15 RSSI input load on the post-amplifier
+   On the rewired RSSI the post-amplifier's gate-once bandwidth at ss_cold
+   fell to 583.94 MHz (``signoff sim`` of ``postamp_ac_gate``), against
+   612.47 MHz with the RSSI as its schematic. With every capacitor of the
+   extracted RSSI on INP, INN, folp and foln set to zero the figure was
+   616.84 MHz, so the loss lies in that wiring: about 8 fF on each input and
+   25 fF on each follower gate, which the 0.75 pF coupling capacitors pass
+   almost whole to OUTP and OUTN. The schematic carried no wire load on
+   folp or foln. The follower must sit next to its coupling capacitor with
+   a short gate, which was not done, so ``postamp_bandwidth_gate`` stays in
+   ``signoff/pending`` with this figure.
