@@ -91,7 +91,7 @@ crossed: logic extracted
 	-signoff run $(CROSSED)
 	{ echo "# Crossed-corner results"; echo; \
 	  echo "Written by \`make crossed\` (doc/results_table.py) from the run of $$(date -u +%Y-%m-%d),"; \
-	  echo "post-amplifier extracted, the other blocks schematic, nominal devices. Values outside a row's limit are marked missed."; echo; \
+	  echo "post-amplifier, RSSI and comparator extracted, the other blocks schematic, nominal devices. Values outside a row's limit are marked missed."; echo; \
 	  $(PYTHON) doc/results_table.py build/signoff/eighteen/spec/values.csv --config $(CROSSED); \
 	} > signoff/crossings/results.md.new
 	mv signoff/crossings/results.md.new signoff/crossings/results.md

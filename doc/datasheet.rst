@@ -200,17 +200,17 @@ resistors and capacitors, and the fast corner its best-case ones.
 =============================
 
 The table below gives every row of the specification and the project's own
-rows at the four corners, from the CI run of d1f8c9b on 2026-12-20
+rows at the four corners, from the CI run of d329fee on 2026-12-21
 (``.ci/run`` on a clean clone, ``doc/results_table.py`` on the run's
 ``spec/values.csv``). Rows with mismatch samples give the range over ten
 fixed-seed samples at each corner. The last column names the netlist that
-the row's bench simulates. The post-amplifier is its extracted layout in
-every bench that holds it, the other analog blocks are schematics with
-estimated wire loads, and the sweep logic in the whole-circuit benches is
-the kit's standard-cell transistors. A dash marks a corner at which a row is
-not judged. The noise rows are estimates: ``rectifier_noise`` integrates
-``.noise``, and the ``noise_`` rows come from a transient with a seeded
-noise source sized from ``.noise``.
+the row's bench simulates. The post-amplifier, RSSI and comparator are
+their extracted layouts in every bench that holds them, the bias, ladder
+and buffer are schematics with estimated wire loads, and the sweep logic in
+the whole-circuit benches is the kit's standard-cell transistors. A dash
+marks a corner at which a row is not judged. The noise rows are estimates:
+``rectifier_noise`` integrates ``.noise``, and the ``noise_`` rows come from
+a transient with a seeded noise source sized from ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -224,67 +224,67 @@ noise source sized from ``.noise``.
      - Netlist
    * - postamp_gain
      - at least 50 dB
-     - 52.09
-     - 51.55
-     - 52.98
-     - 52.7
+     - 52.19
+     - 51.67
+     - 53.1
+     - 52.81
      - extracted
    * - postamp_gain_mismatch
      - at least 50 dB
-     - 51.71 to 52.52
-     - 51.23 to 51.92
-     - 52.47 to 53.53
-     - 52.21 to 53.2
+     - 51.74 to 52.7
+     - 51.25 to 52.05
+     - 52.51 to 53.71
+     - 52.29 to 53.4
      - extracted
    * - postamp_bandwidth
      - at least 600 MHz
-     - 704.9
-     - 694.7
-     - 618.8
-     - 690.8
+     - 837.3
+     - 846.6
+     - 765.9
+     - 801.4
      - extracted
    * - postamp_bandwidth_stretch (stretch)
      - at least 900 MHz
-     - 704.9 (missed)
-     - 694.7 (missed)
-     - 618.8 (missed)
-     - 690.8 (missed)
+     - 837.3 (missed)
+     - 846.6 (missed)
+     - 765.9 (missed)
+     - 801.4 (missed)
      - extracted
    * - postamp_swing
      - at least 324 mVpp
-     - 621.2
-     - 589
-     - 632.8
-     - 651.1
+     - 645.1
+     - 615.3
+     - 660.3
+     - 672.5
      - extracted
    * - offset_loop_margin
      - at least 60 deg
-     - 87.75
-     - 88.66
-     - 87.29
-     - 86.24
+     - 87.9
+     - 88.89
+     - 87.4
+     - 86.29
      - extracted
    * - bias_startup
      - at most 2 us
-     - 0
-     - 1.111
-     - 0.581
-     - 0
-     - transistors, post-amplifier extracted
+     - 0.2843
+     - 0.7507
+     - 0.6912
+     - 0.125
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - bias_loop_margin
      - at least 60 deg
-     - 73.51
-     - 76.62
-     - 69.69
-     - 88.65
-     - transistors, post-amplifier extracted
+     - 73.42
+     - 76.51
+     - 69.57
+     - 88.56
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - trip_level
      - 150 to 220 mVpp
-     - 177.4 to 193.9
-     - 177.9 to 198
-     - 169.9 to 185.8
-     - 181.5 to 197.9
-     - schematic
+     - 189.1 to 205.6
+     - 188.5 to 208.6
+     - 181.5 to 196.8
+     - 194 to 209.9
+     - extracted
    * - ladder_span
      - at least 250 mV
      - 299.7
@@ -301,10 +301,10 @@ noise source sized from ``.noise``.
      - schematic
    * - ladder_in_range_mismatch
      - at most 5 mV
-     - 0.2274 to 1.405
-     - 0.6891 to 2.09
-     - 0.498 to 2.058
-     - 0.1929 to 1.358
+     - 0.312 to 0.9658
+     - 0.6422 to 1.341
+     - 0.277 to 1.162
+     - 0.2794 to 0.8752
      - schematic
    * - buffer_margin
      - at least 55 deg
@@ -326,56 +326,56 @@ noise source sized from ``.noise``.
      - -
      - -
      - -
-     - transistors, post-amplifier extracted
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - acquire_code
      - 4
      - 4
      - 4
      - 4
      - 4
-     - transistors, post-amplifier extracted
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - acquire_time
      - at most 1.1 us
      - 1.028
      - 1.028
      - 1.028
      - 1.028
-     - transistors, post-amplifier extracted
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - acquire_hold
      - 4
      - 4
      - 4
      - 4
      - 4
-     - transistors, post-amplifier extracted
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - power
      - at most 8 mW
-     - 6.824
+     - 6.832
      - -
      - -
      - -
-     - transistors, post-amplifier extracted
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - model_stop_time
      - at most 2.25 us
      - 2.03
      - 2.03
      - 2.03
      - 2.03
-     - model, fitted to the extracted post-amplifier
+     - model, fitted to the extracted post-amplifier, RSSI and comparator
    * - model_stop_code
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - model, fitted to the extracted post-amplifier
+     - model, fitted to the extracted post-amplifier, RSSI and comparator
    * - model_agreement
      - at most 1 dB
-     - 0.1525
-     - 0.09049
-     - 0.1094
-     - 0.2306
-     - model, fitted to the extracted post-amplifier
+     - 0.3933
+     - 0.3385
+     - 0.4135
+     - 0.1387
+     - model, fitted to the extracted post-amplifier, RSSI and comparator
    * - logic_bench
      - at most 0
      - 0
@@ -399,7 +399,7 @@ noise source sized from ``.noise``.
      - routed logic
    * - flow_setup
      - at least 0 ns
-     - 24.18
+     - 24.16
      - -
      - -
      - -
@@ -413,57 +413,85 @@ noise source sized from ``.noise``.
      - routed logic
    * - trip_600mhz
      - at most 300 mVpp
-     - 228.9 to 250.8
-     - 232.7 to 261
-     - 223.7 to 245.6
-     - 233.6 to 254.6
-     - schematic
+     - 249.4 to 271.3
+     - 253.6 to 282.8
+     - 242 to 262.9
+     - 252.7 to 272.1
+     - extracted
+   * - postamp_bandwidth_gate
+     - at least 600 MHz
+     - 649.2
+     - 655.5
+     - 583.9 (missed)
+     - 622
+     - extracted, gate capacitance counted once
+   * - postamp_step_overshoot
+     - at most 5 %
+     - 2.019
+     - 3.287
+     - 3.235
+     - 0.8493
+     - extracted
    * - rectifier_noise
      - at most 25 mV
-     - 20.96
-     - 22.92
-     - 20.2
-     - 19.13
+     - 21.07
+     - 22.99
+     - 20.72
+     - 19.22
      - extracted
    * - reset_hold
      - at most 5 us
-     - 3.976
-     - 4.473
-     - 4.719
-     - 3.506
-     - transistors, post-amplifier extracted
+     - 4.069
+     - 4.574
+     - 4.824
+     - 3.605
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - noise_rms_agreement
      - 0.85 to 1.15
-     - 0.9557
-     - 0.9566
-     - 0.9603
-     - 0.9564
-     - transistors, post-amplifier extracted
+     - 0.951
+     - 0.9517
+     - 0.9535
+     - 0.9521
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - noise_idle_trips
      - at most 0
      - 0
      - 0
      - 0
      - 0
-     - transistors, post-amplifier extracted
+     - transistors, post-amplifier, RSSI and comparator extracted
    * - noise_trip_level
      - at least 120 mVpp
-     - 169.7
-     - 182.6
-     - 174.2
-     - 177.2
-     - transistors, post-amplifier extracted
+     - 183.6
+     - 192.3
+     - 181.2
+     - 185.3
+     - transistors, post-amplifier, RSSI and comparator extracted
+   * - model_error_1g8
+     - at most 1 dB
+     - 0.03124
+     - 0.1204
+     - 0.3406
+     - 0.02076
+     - model, fitted to the extracted post-amplifier, RSSI and comparator
+   * - logic_reset_routed
+     - at most 0
+     - 0
+     - -
+     - -
+     - -
+     - routed logic
 
-Over the ten mismatch samples the gain sigma was 0.28, 0.21, 0.37 and
+Over the ten mismatch samples the gain sigma was 0.28, 0.22, 0.36 and
 0.34 dB at tt, ss_hot, ss_cold and ff_cold, against 0.4 dB in the plan, and
-the trip sigma 5.0, 6.4, 4.7 and 4.9 mVpp, against 10 mVpp. With the seeded
-noise source the trip fell from 196.8, 198.6, 190.1 and 201.1 mVpp
-(noiseless, same run) to 169.7, 182.6, 174.2 and 177.2 mVpp. The supply
-power at tt, with the bench excluded, is 6.82 mW.
+the trip sigma 4.97, 6.43, 4.34 and 4.51 mVpp, against 10 mVpp. The supply
+power at tt, with the bench excluded, is 6.83 mW.
 
-The bandwidth stretch goal of 900 MHz is missed at every corner. The
-extracted bandwidth at ss_cold, 618.8 MHz, meets the 600 MHz limit but not
-the 660 MHz design target of the plan.
+The post-amplifier's bandwidth with the gate-to-contact capacitance counted
+once (``postamp_bandwidth_gate``) misses 600 MHz at ss_cold, at 583.9 MHz,
+because the extracted RSSI's input wiring loads its outputs. That row and
+the 660 MHz design target stay open, and the 900 MHz stretch goal is missed
+at every corner.
 
 6. Acquisition Timing
 =====================
@@ -547,8 +575,8 @@ minutes. Its equations are
 
 .. math::
 
-   G(f) = \frac{10^{G_{dB}/20}}{\left(1 + (f/f_p)^2\right)^{n/2}},\qquad
-   f_p = \frac{f_{3dB}}{\sqrt{2^{1/n} - 1}}
+   G(f) = \frac{10^{G_{dB}/20}}{\left(1 + (f/f_p)^{2s}\right)^{n/(2s)}},\qquad
+   f_p = \frac{f_{3dB}}{\left(2^{s/n} - 1\right)^{1/(2s)}}
 
    V_{out} = S \tanh\!\left(\frac{G(f)\,A}{S}\right),\qquad
    r = \left(\frac{V_{out}}{\left(1 + (f/f_c)^2\right) V_{trip}}\right)^{k}
@@ -556,8 +584,9 @@ minutes. Its equations are
    \tau_{env}\,\frac{de}{dt} = r - e,\qquad
    \frac{t_{cmp}}{\ln 2}\,\frac{dy}{dt} = \tanh\big(m\,(x + y)\big) - y
 
-where n = 6 equal poles place the chain 3 dB down at f_3dB, S is the
-limited swing, f_c the two-pole corner of the RSSI low-pass, V_trip the
+where n poles with a knee of sharpness s place the chain 3 dB down at
+f_3dB (s = 1 is n equal real poles, and a larger s bends the response more
+sharply, as the neutralised chain does), S is the limited swing, f_c the two-pole corner of the RSSI low-pass, V_trip the
 post-amplifier output at which the comparator trips at low frequency, k the
 rectifier law and e the envelope over the replica's level. The comparator's
 state y switches up at e = 1 and down at the envelope of
@@ -566,8 +595,9 @@ state bistable, and CMP is VDD (1 + y)/2. The model is continuous in time,
 with no event functions.
 
 The ``model`` bench fits these parameters at each corner from the blocks on
-transistors, through the same netlists as every other bench: the gain from
-the extracted post-amplifier's low-frequency gain and -3 dB point only, the
+transistors, through the same netlists as every other bench: the gain, n,
+f_p and s from ten points of the extracted post-amplifier's AC sweep between
+50 MHz and 2.7 GHz, for the least worst error over them, the
 swing from a 20 mVpp input at 500 MHz, the trip from amplitude staircases at
 200 and 600 MHz (whose ratio gives f_c), the law and the envelope's time
 constant from the detector, and the hysteresis and the delay from the
@@ -575,9 +605,11 @@ comparator alone. It then runs the model with the sweep logic in Icarus,
 the transistor ladder, buffer and bias, and the 10 pF capacitor, over the
 sixteen in-band placements (in-band IF at 300 and 600 MHz) and a case with no
 code in band. Its figures are held by the rows ``model_stop_time``,
-``model_stop_code`` and ``model_agreement``. The gain error is taken at
-500 MHz, which the fit does not use. The parameters fitted in the final CI
-run are listed below.
+``model_stop_code`` and ``model_agreement``. The agreement is the worst
+error over 300 MHz, 600 MHz and the 2 mVpp transient at 500 MHz, none of
+which the fit uses, and the error at 1.8 GHz, where the code above the
+in-band one sits, is held by the project's row ``model_error_1g8``. The
+parameters fitted in the final CI run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -593,94 +625,115 @@ run are listed below.
    * - gain_db
      - low-frequency gain
      - dB
-     - 52.09
-     - 51.55
-     - 52.98
-     - 52.70
+     - 51.74
+     - 50.86
+     - 52.19
+     - 52.14
    * - f3db
      - -3 dB frequency
      - MHz
-     - 704.9
-     - 694.7
-     - 618.8
-     - 690.8
+     - 927.4
+     - 971.0
+     - 900.7
+     - 900.6
+   * - npole
+     - pole count
+     - 
+     - 9.13
+     - 7.23
+     - 7.20
+     - 11.64
+   * - sharp
+     - sharpness of the knee
+     - 
+     - 1.5
+     - 2
+     - 2
+     - 1.25
    * - swing
      - limited swing (20 mVpp in)
      - mVpp
-     - 1262
-     - 1236
-     - 1116
-     - 1315
+     - 1211
+     - 1173
+     - 1057
+     - 1274
    * - rssi_fc
      - RSSI low-pass corner
      - MHz
-     - 1006
-     - 1080
-     - 987
-     - 1055
+     - 1028
+     - 995
+     - 985
+     - 1048
    * - trip
      - trip at low frequency
      - mVpp
-     - 178.5
-     - 185.9
-     - 171.8
-     - 185.2
+     - 185.5
+     - 186.0
+     - 178.0
+     - 191.3
    * - -
      - trip at 200 MHz (staircase)
      - mVpp
-     - 185.6
-     - 192.3
-     - 178.9
-     - 191.8
+     - 192.5
+     - 193.5
+     - 185.4
+     - 198.3
    * - -
      - trip at 600 MHz (staircase)
      - mVpp
-     - 242.0
-     - 243.4
-     - 235.3
-     - 245.1
+     - 248.7
+     - 253.6
+     - 244.1
+     - 254.0
    * - law
      - rectifier law
      - 
-     - 1.982
-     - 1.983
-     - 1.955
-     - 1.966
+     - 1.986
+     - 1.998
+     - 1.956
+     - 1.968
    * - tau_env
      - envelope time constant
      - ns
-     - 19.5
-     - 22.2
-     - 20.0
-     - 14.9
+     - 24.7
+     - 29.6
+     - 27.0
+     - 21.7
    * - hyst
      - hysteresis, share of the trip
      - %
-     - 10.7
-     - 14.7
-     - 7.8
-     - 6.8
+     - 11.0
+     - 15.4
+     - 8.1
+     - 6.9
    * - -
      - comparator hysteresis at its input
      - mV
-     - 10.36
-     - 7.98
-     - 11.44
-     - 10.67
+     - 10.73
+     - 8.44
+     - 11.90
+     - 11.00
    * - t_cmp
      - comparator delay, 10 mV overdrive
      - ns
-     - 9.11
-     - 11.89
-     - 9.59
-     - 7.20
+     - 13.20
+     - 16.83
+     - 15.84
+     - 10.73
    * - -
-     - gain error at 500 MHz
+     - agreement (300 MHz, 600 MHz, 2 mVpp at 500 MHz)
      - dB
-     - 0.152
-     - 0.090
-     - 0.109
-     - 0.231
+     - 0.393
+     - 0.339
+     - 0.414
+     - 0.139
+   * - -
+     - error at 1.8 GHz
+     - dB
+     - 0.031
+     - 0.120
+     - 0.341
+     - 0.021
    * - -
      - latest DONE, sixteen placements
      - us
@@ -950,31 +1003,52 @@ each change made here and its reason.
 13. Open Items
 ==============
 
-The items below are not met and stay in ``signoff/pending``, each with the
-attempts recorded in the design notes.
+The items below are not met and stay in ``signoff/pending``, each with its
+figure and the attempts recorded in the design notes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 26 46 28
 
    * - Item
      - Figure
      - Target
-   * - sweep run time
-     - 12.1 CPU-minutes at tt and 21.8 at ss_cold, two runs at once
-     - 12 minutes a corner
-   * - trip run time
-     - 36 s at tt and 60 s at ff_cold a sample on the schematics, two runs at once, and 72.3 s at tt run alone with the rewired RSSI and comparator extracted
-     - 40 s a sample
+   * - post-amplifier bandwidth, gate capacitance counted once
+     - 583.9 MHz at ss_cold with the RSSI extracted as its load (CI run of d329fee)
+     - 600 MHz, and 660 MHz at ss_cold as the design target
+   * - trip with wire resistance
+     - above 224 mVpp at 200 MHz at ss_hot, and above 302 mVpp at 600 MHz at ss_cold and ss_hot (make rc)
+     - 150 to 220 mVpp, and at most 300 mVpp at 600 MHz
+   * - comparator delay, extracted
+     - 13.2, 16.8, 15.8 and 10.7 ns at tt, ss_hot, ss_cold and ff_cold (model characterisation, CI run)
+     - under 10 ns
+   * - envelope time constant, extracted
+     - 24.7, 29.6, 27.0 and 21.7 ns (model characterisation, CI run)
+     - 15 to 25 ns
+   * - comparator P-N coupling
+     - INP-INN 2.52 fF, left-right 10.40 fF
+     - 2 fF
+   * - RSSI follower pole
+     - about 87 fF on each follower output against 5 fF in the schematic
+     - the schematic's pole
    * - kit's KLayout LVS of the RSSI and comparator
-     - no match on the rewired cells (bulk terminals on nets of their own, shorted dummies kept)
+     - no match (bulk terminals on nets of their own, shorted dummies kept)
      - a match, as Magic and netgen give
-   * - extracted bandwidth at ss_cold
-     - 618.8 MHz
-     - 660 MHz design target (the 600 MHz limit holds)
+   * - CI CPU time
+     - 177.2 CPU-minutes, 39.0 minutes on 8 cores
+     - 180 CPU-minutes with 10% in reserve
+   * - trip run time
+     - 72.3 s a sample at tt alone, about 110 s in the CI run
+     - 40 s a sample, two runs at once
+   * - sweep and model run time
+     - not measured again with two runs at once on the final cells
+     - 12 and 3 minutes a corner
    * - post-amplifier cell
-     - 382.65 by 173.29 um
+     - 414.67 by 181.29 um
      - about 350 by 250 um
    * - bandwidth stretch goal
-     - 618.8 to 704.9 MHz
+     - 765.9 to 846.6 MHz
      - 900 MHz
+   * - bias, ladder and buffer layout, monitor and threshold modes
+     - not built
+     - the plan

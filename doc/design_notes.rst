@@ -1393,3 +1393,20 @@ ones. Notes 7.11 to 7.14 name their run folders under ``build``.
    folp or foln. The follower must sit next to its coupling capacitor with
    a short gate, which was not done, so ``postamp_bandwidth_gate`` stays in
    ``signoff/pending`` with this figure.
+
+7.16 Trip with wire resistance
+   ``make rc`` on the final cells (Magic's RC netlists of the
+   post-amplifier, RSSI and comparator, nominal devices, ss_cold and
+   ss_hot) held the post-amplifier rows: gain 52.21 and 50.61 dB, bandwidth
+   743.7 and 819.0 MHz, rectifier noise 18.69 and 20.63 mV. The trip did
+   not hold. At ss_cold the comparator rose at 208.6 mVpp on the 200 MHz
+   ramp, against 181.5 to 196.8 mVpp over ten samples on the
+   capacitance-only netlist, and never rose on the 600 MHz ramp, whose top
+   is 302 mVpp. At ss_hot it rose on neither ramp (tops 224 and 302 mVpp).
+   The first drawing's RC run had shown about 30 mVpp more at 600 MHz
+   (note 7.10), and the likely cause is the same: the series resistance of
+   the low-pass and follower routes ahead of the rectifier gates adds to
+   R2 (0.626 kohm) and lowers the low-pass corner, and at ss_hot the
+   follower's own pole falls with it. The mend is wider and shorter
+   low-pass routes, with R2 trimmed for what remains. It was not made, and
+   both trip rows of ``signoff/rc/rc.toml`` stay in ``signoff/pending``.

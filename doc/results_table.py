@@ -14,26 +14,29 @@ import tomllib
 # ---------------------------------------------------------------- netlists
 # signoff labels a row "schematic" whenever its bench holds a schematic cell,
 # so the table names what each bench really simulates.
+# The post-amplifier, RSSI and comparator are drawn, and every bench that
+# holds one of them simulates its merged extraction.
+ANALOG = "transistors, post-amplifier, RSSI and comparator extracted"
 NETLIST = {
-    "postamp_ac":    "extracted",
+    "postamp_ac":      "extracted",
     "postamp_ac_gate": "extracted, gate capacitance counted once",
-    "postamp_tran":  "extracted",
-    "postamp_step":  "extracted",
-    "postamp_loop":  "extracted",
-    "postamp_noise": "extracted",
-    "sweep":         "transistors, post-amplifier extracted",
-    "power_up":      "transistors, post-amplifier extracted",
-    "noise_trip":    "transistors, post-amplifier extracted",
-    "bias_start":    "transistors, post-amplifier extracted",
-    "bias_loop":     "transistors, post-amplifier extracted",
-    "trip":          "schematic",
-    "dac_dc":        "schematic",
-    "buffer_ac":     "schematic",
-    "buffer_step":   "schematic",
-    "model":         "model, fitted to the extracted post-amplifier",
-    "logic":         "RTL with the model",
-    "logic_reset":   "gate netlist",
-    "flow":          "routed logic",
+    "postamp_tran":    "extracted",
+    "postamp_step":    "extracted",
+    "postamp_loop":    "extracted",
+    "postamp_noise":   "extracted",
+    "trip":            "extracted",
+    "sweep":           ANALOG,
+    "power_up":        ANALOG,
+    "noise_trip":      ANALOG,
+    "bias_start":      ANALOG,
+    "bias_loop":       ANALOG,
+    "dac_dc":          "schematic",
+    "buffer_ac":       "schematic",
+    "buffer_step":     "schematic",
+    "model":           "model, fitted to the extracted post-amplifier, RSSI and comparator",
+    "logic":           "RTL with the model",
+    "logic_reset":     "gate netlist",
+    "flow":            "routed logic",
 }
 
 

@@ -94,8 +94,8 @@ def test_missing_values_fail(tmp_path):
 def test_netlist_follows_the_bench():
     code, text = table(CASE)
     assert row(text, "postamp_gain")[-1] == "extracted"
-    assert row(text, "trip_level")[-1] == "schematic"
-    assert row(text, "power")[-1] == "transistors, post-amplifier extracted"
+    assert row(text, "trip_level")[-1] == "extracted"
+    assert row(text, "power")[-1] == "transistors, post-amplifier, RSSI and comparator extracted"
 
 
 def test_netlist_option_names_every_built_row():

@@ -34,95 +34,112 @@ coefficient trims the gain rise at 125 C (design note 1.13).
 ## 1. Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-d1f8c9b on 2026-12-20, with an empty HOME, on a machine of 8 cores. Its
-three verdicts were SIGNOFF PASS for `signoff/acquisition.toml` (32 of 32
-spec items, and the three planted faults of the post-amplifier, the buffer
-and the logic caught), SIGNOFF PASS for `signoff/postamp.toml` (DRC, LVS,
-extraction, its wiring-balance row and the layout fault) and SIGNOFF PASS
-for `signoff/crossed.toml`. The 451 measurement tests passed. The run took
-39.3 minutes of wall time and 152.9 CPU-minutes (user and system time of
-every process it started), against the plan's 180. After d1f8c9b the
-documents, the plots, the pending list and the netlist labels of
-`doc/results_table.py` changed, and the model's decks share one block for
-the divider, RSSI and comparator. That last change was checked with the
-`model` bench at tt, which gave the same card and figures as the CI run,
-and `.ci/run` was not repeated.
+d329fee on 2026-12-21, with an empty HOME, on a machine of 8 cores. Its
+verdicts were SIGNOFF OPEN for `signoff/acquisition.toml` (35 of 36 spec
+items met, and the four planted faults of the bias, the buffer, the
+post-amplifier and the logic caught; the one item open,
+`postamp_bandwidth_gate` at ss_cold, is in `signoff/pending`), and SIGNOFF
+PASS for `signoff/postamp.toml`, `signoff/rssi.toml` and
+`signoff/comparator.toml` (DRC, LVS, extraction, each cell's own rows, and
+the post-amplifier's layout fault) and for `signoff/crossed.toml`. Every
+locked row of the specification was met at every corner. The 580
+measurement tests passed. The run took 39.0 minutes of wall time and 177.2
+CPU-minutes (user and system time of every process it started), inside the
+plan's 180 but not within the 10% reserve that the plan keeps, so the
+budget stays in `signoff/pending`. After d329fee only documents, the
+pending list, the netlist labels of `doc/results_table.py` (its tests
+passed), the crossed-corner configuration outside CI and the results of
+`make rc` and `make crossed` changed.
 
-The post-amplifier is simulated from its extracted layout in every bench
-that holds it: Magic's netlist with its identical unit transistors merged
-and couplings under 0.1 fF lumped to ground (`make extracted`). The bias,
-RSSI, comparator, ladder and buffer are schematics with estimated wire
-loads, and the sweep logic runs as the kit's standard-cell transistors in
-the whole-circuit benches. The last column names what each bench simulates.
-The model rows come from the Verilog-A model fitted at each corner to the
-blocks on transistors and run with the RTL, and the logic rows from the
-RTL, the mapped gates and the routed logic. `rectifier_noise` is an
-estimate from `.noise`, and the three `noise_` rows come from a transient
-with a seeded noise source sized from `.noise`, so `noise_trip_level` is an
-estimate too. Rows with samples give the range over ten mismatch samples at
-each corner. The last six rows are the project's own, and the rest are the
+The post-amplifier, the RSSI and the comparator are simulated from their
+extracted layouts in every bench that holds them: Magic's netlists with
+identical unit transistors merged, shorted dummies dropped and couplings
+under 0.1 fF lumped to ground (`make extracted`). The bias, ladder and
+buffer are schematics with estimated wire loads, and the sweep logic runs
+as the kit's standard-cell transistors in the whole-circuit benches. The
+last column names what each bench simulates. The model rows come from the
+Verilog-A model fitted at each corner to the blocks on transistors and run
+with the RTL, and the logic rows from the RTL, the mapped gates and the
+routed logic. `rectifier_noise` is an estimate from `.noise`, and the three
+`noise_` rows come from a transient with a seeded noise source sized from
+`.noise`, so `noise_trip_level` is an estimate too. Rows with samples give
+the range over ten mismatch samples at each corner. The rows from
+`trip_600mhz` on are the project's own, and the rest are the
 specification's. A dash marks a corner at which the row is not judged. The
 table is written by `doc/results_table.py` from the run's `spec/values.csv`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| postamp_gain | at least 50 dB | 52.09 | 51.55 | 52.98 | 52.7 | extracted |
-| postamp_gain_mismatch | at least 50 dB | 51.71 to 52.52 | 51.23 to 51.92 | 52.47 to 53.53 | 52.21 to 53.2 | extracted |
-| postamp_bandwidth | at least 600 MHz | 704.9 | 694.7 | 618.8 | 690.8 | extracted |
-| postamp_bandwidth_stretch (stretch) | at least 900 MHz | 704.9 (missed) | 694.7 (missed) | 618.8 (missed) | 690.8 (missed) | extracted |
-| postamp_swing | at least 324 mVpp | 621.2 | 589 | 632.8 | 651.1 | extracted |
-| offset_loop_margin | at least 60 deg | 87.75 | 88.66 | 87.29 | 86.24 | extracted |
-| bias_startup | at most 2 us | 0 | 1.111 | 0.581 | 0 | transistors, post-amplifier extracted |
-| bias_loop_margin | at least 60 deg | 73.51 | 76.62 | 69.69 | 88.65 | transistors, post-amplifier extracted |
-| trip_level | 150 to 220 mVpp | 177.4 to 193.9 | 177.9 to 198 | 169.9 to 185.8 | 181.5 to 197.9 | schematic |
+| postamp_gain | at least 50 dB | 52.19 | 51.67 | 53.1 | 52.81 | extracted |
+| postamp_gain_mismatch | at least 50 dB | 51.74 to 52.7 | 51.25 to 52.05 | 52.51 to 53.71 | 52.29 to 53.4 | extracted |
+| postamp_bandwidth | at least 600 MHz | 837.3 | 846.6 | 765.9 | 801.4 | extracted |
+| postamp_bandwidth_stretch (stretch) | at least 900 MHz | 837.3 (missed) | 846.6 (missed) | 765.9 (missed) | 801.4 (missed) | extracted |
+| postamp_swing | at least 324 mVpp | 645.1 | 615.3 | 660.3 | 672.5 | extracted |
+| offset_loop_margin | at least 60 deg | 87.9 | 88.89 | 87.4 | 86.29 | extracted |
+| bias_startup | at most 2 us | 0.2843 | 0.7507 | 0.6912 | 0.125 | transistors, post-amplifier, RSSI and comparator extracted |
+| bias_loop_margin | at least 60 deg | 73.42 | 76.51 | 69.57 | 88.56 | transistors, post-amplifier, RSSI and comparator extracted |
+| trip_level | 150 to 220 mVpp | 189.1 to 205.6 | 188.5 to 208.6 | 181.5 to 196.8 | 194 to 209.9 | extracted |
 | ladder_span | at least 250 mV | 299.7 | 268.7 | 269.6 | 329.8 | schematic |
 | ladder_in_range | at most 5 mV | 0.4929 | 0.6607 | 0.4638 | 0.468 | schematic |
-| ladder_in_range_mismatch | at most 5 mV | 0.2274 to 1.405 | 0.6891 to 2.09 | 0.498 to 2.058 | 0.1929 to 1.358 | schematic |
+| ladder_in_range_mismatch | at most 5 mV | 0.312 to 0.9658 | 0.6422 to 1.341 | 0.277 to 1.162 | 0.2794 to 0.8752 | schematic |
 | buffer_margin | at least 55 deg | 67.32 | 64.76 | 72.53 | 67.17 | schematic |
 | buffer_settling | at most 150 ns | 52.71 | 109.2 | 65.46 | 40.08 | schematic |
-| acquire_typical | 4 | 4 | - | - | - | transistors, post-amplifier extracted |
-| acquire_code | 4 | 4 | 4 | 4 | 4 | transistors, post-amplifier extracted |
-| acquire_time | at most 1.1 us | 1.028 | 1.028 | 1.028 | 1.028 | transistors, post-amplifier extracted |
-| acquire_hold | 4 | 4 | 4 | 4 | 4 | transistors, post-amplifier extracted |
-| power | at most 8 mW | 6.824 | - | - | - | transistors, post-amplifier extracted |
-| model_stop_time | at most 2.25 us | 2.03 | 2.03 | 2.03 | 2.03 | model, fitted to the extracted post-amplifier |
-| model_stop_code | at most 0 | 0 | 0 | 0 | 0 | model, fitted to the extracted post-amplifier |
-| model_agreement | at most 1 dB | 0.1525 | 0.09049 | 0.1094 | 0.2306 | model, fitted to the extracted post-amplifier |
+| acquire_typical | 4 | 4 | - | - | - | transistors, post-amplifier, RSSI and comparator extracted |
+| acquire_code | 4 | 4 | 4 | 4 | 4 | transistors, post-amplifier, RSSI and comparator extracted |
+| acquire_time | at most 1.1 us | 1.028 | 1.028 | 1.028 | 1.028 | transistors, post-amplifier, RSSI and comparator extracted |
+| acquire_hold | 4 | 4 | 4 | 4 | 4 | transistors, post-amplifier, RSSI and comparator extracted |
+| power | at most 8 mW | 6.832 | - | - | - | transistors, post-amplifier, RSSI and comparator extracted |
+| model_stop_time | at most 2.25 us | 2.03 | 2.03 | 2.03 | 2.03 | model, fitted to the extracted post-amplifier, RSSI and comparator |
+| model_stop_code | at most 0 | 0 | 0 | 0 | 0 | model, fitted to the extracted post-amplifier, RSSI and comparator |
+| model_agreement | at most 1 dB | 0.3933 | 0.3385 | 0.4135 | 0.1387 | model, fitted to the extracted post-amplifier, RSSI and comparator |
 | logic_bench | at most 0 | 0 | - | - | - | RTL with the model |
 | logic_reset | at most 0 | 0 | - | - | - | gate netlist |
 | flow_routing | at most 0 | 0 | - | - | - | routed logic |
-| flow_setup | at least 0 ns | 24.18 | - | - | - | routed logic |
+| flow_setup | at least 0 ns | 24.16 | - | - | - | routed logic |
 | flow_hold | at least 0 ns | 0.12 | - | - | - | routed logic |
-| trip_600mhz | at most 300 mVpp | 228.9 to 250.8 | 232.7 to 261 | 223.7 to 245.6 | 233.6 to 254.6 | schematic |
-| rectifier_noise | at most 25 mV | 20.96 | 22.92 | 20.2 | 19.13 | extracted |
-| reset_hold | at most 5 us | 3.976 | 4.473 | 4.719 | 3.506 | transistors, post-amplifier extracted |
-| noise_rms_agreement | 0.85 to 1.15 | 0.9557 | 0.9566 | 0.9603 | 0.9564 | transistors, post-amplifier extracted |
-| noise_idle_trips | at most 0 | 0 | 0 | 0 | 0 | transistors, post-amplifier extracted |
-| noise_trip_level | at least 120 mVpp | 169.7 | 182.6 | 174.2 | 177.2 | transistors, post-amplifier extracted |
+| trip_600mhz | at most 300 mVpp | 249.4 to 271.3 | 253.6 to 282.8 | 242 to 262.9 | 252.7 to 272.1 | extracted |
+| postamp_bandwidth_gate | at least 600 MHz | 649.2 | 655.5 | 583.9 (missed) | 622 | extracted, gate capacitance counted once |
+| postamp_step_overshoot | at most 5 % | 2.019 | 3.287 | 3.235 | 0.8493 | extracted |
+| rectifier_noise | at most 25 mV | 21.07 | 22.99 | 20.72 | 19.22 | extracted |
+| reset_hold | at most 5 us | 4.069 | 4.574 | 4.824 | 3.605 | transistors, post-amplifier, RSSI and comparator extracted |
+| noise_rms_agreement | 0.85 to 1.15 | 0.951 | 0.9517 | 0.9535 | 0.9521 | transistors, post-amplifier, RSSI and comparator extracted |
+| noise_idle_trips | at most 0 | 0 | 0 | 0 | 0 | transistors, post-amplifier, RSSI and comparator extracted |
+| noise_trip_level | at least 120 mVpp | 183.6 | 192.3 | 181.2 | 185.3 | transistors, post-amplifier, RSSI and comparator extracted |
+| model_error_1g8 | at most 1 dB | 0.03124 | 0.1204 | 0.3406 | 0.02076 | model, fitted to the extracted post-amplifier, RSSI and comparator |
+| logic_reset_routed | at most 0 | 0 | - | - | - | routed logic |
 
-The extracted bandwidth at ss_cold, 618.8 MHz, meets the 600 MHz limit and
-misses the 660 MHz design target of the plan. The bandwidth stretch goal of
-900 MHz is missed at every corner. The two crossed corners that needed
-mending are held by `signoff/crossed.toml`, and all eighteen crossed
-conditions pass in `signoff/crossings/results.md`, written by `make crossed`
-on the same design before the CI run.
+`postamp_bandwidth_gate` judges the post-amplifier on its extraction with
+the gate-to-contact capacitance counted once (`pre_layout=1` with each
+gate's coupling to its own drain and source removed), which the signed-off
+netlist at `pre_layout=0` leaves out. It missed 600 MHz at ss_cold with
+583.9 MHz, because the extracted RSSI's input and follower wiring loads
+OUTP and OUTN with about 33 fF a side (design note 7.15). With the RSSI as
+its schematic the same cell gave 612.5 MHz. The 660 MHz design target and
+the 900 MHz stretch goal are missed. Gain sigma over the ten samples was
+0.28, 0.22, 0.36 and 0.34 dB, and trip sigma 4.97, 6.43, 4.34 and
+4.51 mVpp, at tt, ss_hot, ss_cold and ff_cold.
 
-The model agrees with the extracted post-amplifier within 0.09 to 0.23 dB at
-500 MHz, and it stops on the in-band code in every one of the sixteen
-placements (in-band IF at 300 and 600 MHz) by 2.03 us, with MISS where no
-code is in band. The flow routes the logic with no violation, with 24.18 ns
-of setup slack and 0.12 ns of hold slack over the slow and fast corners with
-a 5% derate. The datasheet, `doc/datasheet.rst`, gives the model's
-parameters at each corner and the curves of the same run.
+The model agrees with the extracted post-amplifier within 0.14 to 0.41 dB
+over 300 MHz, 600 MHz and the 2 mVpp transient at 500 MHz, and within 0.02
+to 0.34 dB at 1.8 GHz. It stops on the in-band code in every one of the
+sixteen placements by 2.03 us, with MISS where no code is in band. The flow
+routes the netlist that the benches simulate with no violation, with
+24.16 ns of setup slack and 0.12 ns of hold slack over the slow and fast
+corners with a 5% derate, and the reset test leaves no unknown output on
+the mapped and on the routed netlist.
 
-In that run the whole-circuit sweep took 8.9, 8.9, 22.3 and 9.8 minutes of
-wall time at tt, ss_hot, ss_cold and ff_cold, one ngspice thread each with
-the whole machine busy. Measured with two runs at once on a shared machine
-while designing, it took 12.1 CPU-minutes at tt and 21.8 at ss_cold, against
-a budget of 12. A trip sample took 36 s at tt and 60 s at ff_cold against
-40 s. Both budgets stay open in `signoff/pending`. The model bench took 126
-to 139 s of ngspice CPU a corner in the CI run, and about 120 s with two
-runs at once while designing, against 3 minutes.
+With wire resistance (`make rc`, Magic's RC netlists of the three drawn
+cells at ss_cold and ss_hot, nominal devices, `signoff/rc/results.md`) the
+post-amplifier rows hold, but the trip rises above the window: 208.6 mVpp
+at 200 MHz and above 302 mVpp at 600 MHz at ss_cold, and above 224 mVpp at
+200 MHz at ss_hot. Both trip rows there stay open (design note 7.16).
+
+In the CI run the benches' wall time went 38% to the forty trip samples,
+24% to the four sweeps (10.8 to 11.6 minutes each, with about ten
+simulations on eight cores) and 15% to `noise_trip`. The sweep at ss_cold
+now takes as long as at the other corners, since the sweep runs on KLU
+(design note 4.10), and `noise_trip` runs its transient on KLU in a deck of
+its own (note 4.11).
 
 ![Whole-circuit sweep at tt](doc/plots/sweep_tt.png)
 
@@ -136,12 +153,24 @@ below 0.6 V.
 
 ![Post-amplifier layout](doc/plots/postamp_layout.png)
 
-The post-amplifier layout (`doc/plots/plot_layout.py`, from `make layout`)
-measures 382.65 by 173.29 um. The signal row runs left to right from the
-coupling capacitors through the input stage and the gain cells, each pair
-with its loads inside its tap ring and its tail rows below. The three
-squares of the filter capacitor lie over the tails of the first three
-stages, and the loop with its resistors lies in the second row.
+The post-amplifier (414.67 by 181.29 um) runs its signal row left to
+right from the coupling capacitors through the input stage and the gain
+cells, each pair with its interdigitated loads beside it, its tails below
+it and its mirror diode among them. The loop and the filter capacitor lie
+in the second row.
+
+![RSSI layout](doc/plots/rssi_layout.png)
+
+![Comparator layout](doc/plots/comparator_layout.png)
+
+The RSSI (502.55 by 143.37 um) and the comparator (188.99 by 40.13 um) are
+drawn as one cell pair for the post-amplifier's output. Each script writes
+the cell that the checks extract and a copy with the kit's no-fill shapes
+for the chip (`build/layout/CELL_nofill.gds`), because Magic reads those
+shapes as obstructions and drops wiring and devices under them. The
+integrator places the no-fill copies, whose shapes cover the signal
+devices, their wiring and the capacitors. The plots are drawn by
+`doc/plots/plot_layout.py` from `make layout`.
 
 ## 2. Ports
 
