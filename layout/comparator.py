@@ -8,8 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
-    Canvas, Channel, Kit, NO_FILL_ACTIV, NO_FILL_POLY, Transistor, draw_row, generate, no_fill, place_block, port,
-    read_devices, snap, wire_balance, wire_coupling, write_cell)
+    draw_with_pcells, Canvas, Channel, NO_FILL_ACTIV, NO_FILL_POLY, Transistor, draw_row,
+    no_fill, place_block, port, read_devices, snap, wire_balance, wire_coupling, write_cell)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "comparator.spice")
@@ -124,14 +124,7 @@ def main():
 
     devices = read_devices(SCHEMATIC)
     keys = collect_keys(devices)
-    for _ in range(3):
-        generate(keys, PCELL_SPEC, PCELL_GDS)
-        kit = Kit(gdstk, PCELL_GDS, keys)
-        canvas = draw(gdstk, kit, devices)
-        if not kit.missing:
-            break
-    else:
-        raise RuntimeError("PCells still missing: %s" % sorted(kit.missing))
+    canvas = draw_with_pcells(gdstk, draw, devices, keys, PCELL_SPEC, PCELL_GDS)
     write_cell(gdstk, canvas, OUT_GDS, OUT_BLOCKED)
     (x0, y0), (x1, y1) = canvas.cell.bounding_box()
     print("wrote %s, %.2f by %.2f um" % (OUT_GDS, x1 - x0, y1 - y0))

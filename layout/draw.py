@@ -410,6 +410,21 @@ def generate(keys, spec_path, gds_path):
                    check=True, env=environment)
 
 
+def draw_with_pcells(gdstk, draw, devices, keys, spec_path, gds_path):
+    """The canvas that draw makes from the kit's PCells.
+
+    A drawing can ask for PCells that keys did not name (tap bars whose
+    length follows the placement), so those are generated and it draws again.
+    """
+    for _ in range(3):
+        generate(keys, spec_path, gds_path)
+        kit = Kit(gdstk, gds_path, keys)
+        canvas = draw(gdstk, kit, devices)
+        if not kit.missing:
+            return canvas
+    raise RuntimeError("PCells still missing: %s" % sorted(kit.missing))
+
+
 def write_cell(gdstk, canvas, path, blocked_path):
     """Write the cell without its no-fill shapes to path, and with them to blocked_path.
 

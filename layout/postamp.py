@@ -10,9 +10,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
-    Canvas, Kit, METAL, MIM_MAX_AREA, Mos, PAD, RES_GAP, STRIP, UNIT_GAP, Unit, VIA_PITCH, cmim_key,
-    no_fill_tiled, port, draw_unit, gate_bus_y, generate, mos_key, param, read_devices, rppd_key,
-    snap, strap, tap_ring, um, wire_balance, wire_coupling)
+    draw_with_pcells, Canvas, METAL, MIM_MAX_AREA, Mos, PAD, RES_GAP, STRIP, UNIT_GAP, Unit,
+    VIA_PITCH, cmim_key, no_fill_tiled, port, draw_unit, gate_bus_y, mos_key, param,
+    read_devices, rppd_key, snap, strap, tap_ring, um, wire_balance, wire_coupling)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "postamp.spice")
@@ -496,16 +496,7 @@ def main():
     devices = read_devices(SCHEMATIC)
     keys = collect_keys(devices)
 
-    # Tap bars get their length from the placement, so a first pass finds
-    # them and the PCells are made again before the final pass.
-    for _ in range(3):
-        generate(keys, PCELL_SPEC, PCELL_GDS)
-        kit = Kit(gdstk, PCELL_GDS, keys)
-        canvas = draw(gdstk, kit, devices)
-        if not kit.missing:
-            break
-    else:
-        raise RuntimeError("PCells still missing: %s" % sorted(kit.missing))
+    canvas = draw_with_pcells(gdstk, draw, devices, keys, PCELL_SPEC, PCELL_GDS)
 
     library = gdstk.Library("postamp", unit=1e-6, precision=1e-9)
     library.add(canvas.cell, *canvas.cell.dependencies(True))
