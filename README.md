@@ -46,10 +46,14 @@ locked row of the specification was met at every corner. The 580
 measurement tests passed. The run took 39.0 minutes of wall time and 177.2
 CPU-minutes (user and system time of every process it started), inside the
 plan's 180 but not within the 10% reserve that the plan keeps, so the
-budget stays in `signoff/pending`. After d329fee only documents, the
-pending list, the netlist labels of `doc/results_table.py` (its tests
-passed), the crossed-corner configuration outside CI and the results of
-`make rc` and `make crossed` changed.
+budget stays in `signoff/pending`. After d329fee the documents, the
+pending list, the netlist labels of `doc/results_table.py`, the
+crossed-corner configuration outside CI and the results of `make rc` and
+`make crossed` changed, and the three layout scripts took one shared PCell
+loop. The six GDS files of that last change compared equal to the CI
+run's shape by shape, the three analog configurations gave SIGNOFF PASS
+again in `signoff run`, and the 580 tests passed. `.ci/run` was not
+repeated.
 
 The post-amplifier, the RSSI and the comparator are simulated from their
 extracted layouts in every bench that holds them: Magic's netlists with
