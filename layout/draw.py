@@ -425,6 +425,27 @@ def draw_with_pcells(gdstk, draw, devices, keys, spec_path, gds_path):
     raise RuntimeError("PCells still missing: %s" % sorted(kit.missing))
 
 
+def build_cell(draw, collect_keys, schematic, pcell_spec, pcell_gds, path, blocked_path):
+    """Draw a cell from its schematic's sizes and write it and its no-fill copy."""
+    import gdstk
+
+    devices = read_devices(schematic)
+    canvas = draw_with_pcells(gdstk, draw, devices, collect_keys(devices), pcell_spec, pcell_gds)
+    write_cell(gdstk, canvas, path, blocked_path)
+    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
+    print("wrote %s, %.2f by %.2f um" % (path, x1 - x0, y1 - y0))
+
+
+def balance_or_build(pairs, build, argv):
+    """--balance [NETLIST] prints the P/N balance and coupling of pairs, anything else builds."""
+    if len(argv) > 1 and argv[1] == "--balance":
+        netlist = argv[2] if len(argv) > 2 else os.environ["SIGNOFF_NETLIST"]
+        wire_balance(netlist, pairs)
+        wire_coupling(netlist, pairs)
+    else:
+        build()
+
+
 def write_cell(gdstk, canvas, path, blocked_path):
     """Write the cell without its no-fill shapes to path, and with them to blocked_path.
 

@@ -8,9 +8,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from layout.draw import (  # noqa: E402
-    draw_with_pcells, Canvas, Channel, MIM_MAX_AREA, Transistor, cmim_key, draw_bank, draw_mim,
-    draw_row, NO_FILL_ACTIV, NO_FILL_POLY, no_fill, param, place_block, port, read_devices,
-    snap, um, wire_balance, wire_coupling, write_cell)
+    balance_or_build, build_cell, Canvas, Channel, cmim_key, draw_bank, draw_mim, draw_row,
+    MIM_MAX_AREA, no_fill, NO_FILL_ACTIV, NO_FILL_POLY, param, place_block, port, snap,
+    Transistor, um)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "rssi.spice")
@@ -204,20 +204,8 @@ def collect_keys(devices):
 
 
 def main():
-    import gdstk
-
-    devices = read_devices(SCHEMATIC)
-    keys = collect_keys(devices)
-    canvas = draw_with_pcells(gdstk, draw, devices, keys, PCELL_SPEC, PCELL_GDS)
-    write_cell(gdstk, canvas, OUT_GDS, OUT_BLOCKED)
-    (x0, y0), (x1, y1) = canvas.cell.bounding_box()
-    print("wrote %s, %.2f by %.2f um" % (OUT_GDS, x1 - x0, y1 - y0))
+    build_cell(draw, collect_keys, SCHEMATIC, PCELL_SPEC, PCELL_GDS, OUT_GDS, OUT_BLOCKED)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1 and sys.argv[1] == "--balance":
-        netlist = sys.argv[2] if len(sys.argv) > 2 else os.environ["SIGNOFF_NETLIST"]
-        wire_balance(netlist, PAIRS)
-        wire_coupling(netlist, PAIRS)
-    else:
-        main()
+    balance_or_build(PAIRS, main, sys.argv)

@@ -2,14 +2,13 @@
 # bias_loop.py  equaliser loop margin of the bias core, with a kick
 # =============================================================================
 
-import argparse
 import math
 import pathlib
 import re
 
 import numpy as np
 
-from measure import deck, loop, post, settle, waves
+from measure import deck, loop, settle, waves
 
 # ---------------------------------------------------------------- bench files
 DECK         = pathlib.Path("benches/bias_loop.spice")
@@ -162,20 +161,7 @@ def simulate(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.bias_loop")
-    parser.add_argument("--tables-only", action="store_true",
-                        help="measure the tables already in SIGNOFF_DIR without simulating")
-    args = parser.parse_args(argv)
-
-    name = "bias_loop"
-    folder = post.run_folder(name)
-
-    def compute():
-        if not args.tables_only:
-            simulate(folder)
-        return measure(folder)
-
-    post.publish(name, compute)
+    deck.command("bias_loop", "bias_loop", simulate, measure, argv)
 
 
 if __name__ == "__main__":

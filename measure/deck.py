@@ -2,10 +2,13 @@
 # deck.py  run decks of the command benches
 # =============================================================================
 
+import argparse
 import os
 import pathlib
 import re
 import subprocess
+
+from measure import post
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", flags=re.I)
 
@@ -74,3 +77,22 @@ def run(folder, name, text, tables=()):
     missing = [table for table in tables if not (folder / table).is_file()]
     if missing:
         raise OSError(f"ngspice wrote no {', '.join(missing)}, see {log_path}")
+
+
+def command(name, module, simulate, measure, argv=None):
+    """Simulate in SIGNOFF_DIR, or with --tables-only only measure, and publish the figures.
+
+    simulate may return lines to print ahead of the measurement's own.
+    """
+    parser = argparse.ArgumentParser(prog=f"python3 -m measure.{module}")
+    parser.add_argument("--tables-only", action="store_true",
+                        help="measure the tables already in SIGNOFF_DIR without simulating")
+    args = parser.parse_args(argv)
+    folder = post.run_folder(name)
+
+    def compute():
+        notes = [] if args.tables_only else (simulate(folder) or [])
+        figures, lines = measure(folder)
+        return figures, list(notes) + lines
+
+    post.publish(name, compute)

@@ -2,11 +2,10 @@
 # gate_once.py  post-amplifier bandwidth with gate capacitance counted once
 # =============================================================================
 
-import argparse
 import pathlib
 import re
 
-from measure import deck, post, postamp, waves
+from measure import deck, postamp, waves
 
 # ---------------------------------------------------------------- bench files
 DECK     = pathlib.Path("benches/postamp_ac.spice")
@@ -100,20 +99,7 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.gate_once")
-    parser.add_argument("--tables-only", action="store_true",
-                        help="measure the tables already in SIGNOFF_DIR without simulating")
-    args = parser.parse_args(argv)
-
-    name = "postamp_ac_gate"
-    folder = post.run_folder(name)
-
-    def compute():
-        notes = [] if args.tables_only else simulate(folder)
-        figures, lines = measure(folder)
-        return figures, notes + lines
-
-    post.publish(name, compute)
+    deck.command("postamp_ac_gate", "gate_once", simulate, measure, argv)
 
 
 if __name__ == "__main__":

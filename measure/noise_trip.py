@@ -2,13 +2,12 @@
 # noise_trip.py  detector figures with seeded input noise
 # =============================================================================
 
-import argparse
 import math
 import pathlib
 
 import numpy as np
 
-from measure import deck, post, postamp, settle, trip, waves
+from measure import deck, postamp, settle, trip, waves
 
 # ---------------------------------------------------------------- bench files
 NOISE_DECK   = pathlib.Path("benches/noise_trip.spice")
@@ -164,19 +163,7 @@ def simulate(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.noise_trip")
-    parser.add_argument("--tables-only", action="store_true",
-                        help="measure the tables already in SIGNOFF_DIR without simulating")
-    args = parser.parse_args(argv)
-
-    folder = post.run_folder("noise_trip")
-
-    def compute():
-        if not args.tables_only:
-            simulate(folder)
-        return measure(folder)
-
-    post.publish("noise_trip", compute)
+    deck.command("noise_trip", "noise_trip", simulate, measure, argv)
 
 
 if __name__ == "__main__":

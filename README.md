@@ -49,11 +49,13 @@ plan's 180 but not within the 10% reserve that the plan keeps, so the
 budget stays in `signoff/pending`. After d329fee the documents, the
 pending list, the netlist labels of `doc/results_table.py`, the
 crossed-corner configuration outside CI and the results of `make rc` and
-`make crossed` changed, and the three layout scripts took one shared PCell
-loop. The six GDS files of that last change compared equal to the CI
-run's shape by shape, the three analog configurations gave SIGNOFF PASS
-again in `signoff run`, and the 580 tests passed. `.ci/run` was not
-repeated.
+`make crossed` changed, the three layout scripts took one shared PCell
+loop and cell writer, and the three command benches `bias_loop`,
+`postamp_ac_gate` and `noise_trip` one shared entry point. The six GDS
+files compared equal to the CI run's shape by shape, the three analog
+configurations gave SIGNOFF PASS again in `signoff run`, the three
+benches gave the CI run's figures at one corner each (`signoff sim`), and
+the 580 tests passed. `.ci/run` was not repeated.
 
 The post-amplifier, the RSSI and the comparator are simulated from their
 extracted layouts in every bench that holds them: Magic's netlists with
